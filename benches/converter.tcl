@@ -130,14 +130,19 @@ XDUT vinp vinn vrefp vrefn vcm iref clk
 + f1 f2 f3 f4 f5 f6 f7 vdda vssa scrim_pipe
 
 .save [join $saves]
+.option klu
 .tran 0.5n $tstop
 .control
 run
-rusage totcputime
-wrdata supply.txt -i(vvdda) -i(vrefp) -i(vrefn) -i(vvcm)
+let supply_vdda = -i(vvdda)
+let supply_vrefp = -i(vrefp)
+let supply_vrefn = -i(vrefn)
+let supply_vcm = -i(vvcm)
+wrdata supply.txt supply_vdda supply_vrefp supply_vrefn supply_vcm
 [expr {$timing_only ? "" : "meas tran test_start when v(cal2)=[expr {$vddd / 2.0}] rise=1"}]"
 foreach k [expr {$timing_only ? {} : $stages}] {
-    puts $deck "meas tran cm$k avg par('(v(xdut.s${k}p)+v(xdut.s${k}n))/2') from=\{test_start-100n\} to=test_start"
+    puts $deck "let common$k = (v(xdut.s${k}p) + v(xdut.s${k}n)) / 2"
+    puts $deck "meas tran cm$k avg common$k from=\{test_start-100n\} to=test_start"
     puts $deck "echo \"stage_cm $k \$&cm$k\""
 }
 puts $deck ".endc
@@ -147,13 +152,16 @@ close $deck
 # one thread, kit model behaviour
 set init [open [file join $work .spiceinit] w]
 puts $init "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
+
+# keep the analog truncation tolerance, which XSPICE would cut to 1 for the bridges
+puts $init "set xtrtol=7"
 close $init
 
 # run
 puts "running ngspice for $periods periods"
 set start [clock milliseconds]
 cd $work
-set status [catch {exec ngspice -b converter.sp > ngspice.log 2>@1} message]
+set status [catch {exec bash -c {TIMEFORMAT='cpu %U %S'; time ngspice -b converter.sp > ngspice.log 2>&1} 2> cpu.txt} message]
 set wall [expr {([clock milliseconds] - $start) / 1000.0}]
 set channel [open ngspice.log r]
 set log [read $channel]
@@ -163,10 +171,14 @@ if {$status || [regexp -line {^\s*Error|simulation interrupted|Transient solutio
     exit 1
 }
 puts "ngspice took [format %.1f $wall] s wall"
-if {![regexp {Total CPU time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
-    puts stderr "ngspice reported no CPU time"
+set channel [open cpu.txt r]
+set times [read $channel]
+close $channel
+if {![regexp {cpu ([0-9.]+) ([0-9.]+)} $times -> user system]} {
+    puts stderr "no CPU time for ngspice: $times"
     exit 1
 }
+set cpu [expr {$user + $system}]
 puts "cpu_min = [format %.2f [expr {$cpu / 60.0}]]"
 if {$timing_only} {
     puts "cpu_per_period_s = [format %.2f [expr {$cpu / $periods}]]"

@@ -10,8 +10,9 @@ VREFN refn_src 0 0.6
 RREFN refn_src vrefn 20
 VVCM vcm_src 0 0.9
 RVCM vcm_src vcm 20
-IIREF vdda iref 10u
-RIREF vdda iref 1meg
+IIREF vdda iref_src 10u
+RIREF vdda iref_src 1meg
+VIREF iref_src iref 0
 VCLK clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 RCLK clk_src clk 50
 VINP inp_src 0 sin(0.9 0.1 1.09375meg)
@@ -44,7 +45,7 @@ XS4 s3p s3n t6 t10 vrefp vrefn vcm vcmi
 .include $ROOT/spice/stage_cal.spice
 .include $ROOT/spice/stage_be.spice
 
-.save v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) i(vib1) i(vib2) i(vib3) i(vib4)
+.save v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) i(vib1) i(vib2) i(vib3) i(vib4) i(viref)
 .tran 0.5n 3u
 .control
 run
@@ -52,6 +53,6 @@ let cm1 = (v(s1p) + v(s1n)) / 2
 let cm2 = (v(s2p) + v(s2n)) / 2
 let cm3 = (v(s3p) + v(s3n)) / 2
 let cm4 = (v(s4p) + v(s4n)) / 2
-wrdata startup.txt cm1 cm2 cm3 cm4 i(vib1) i(vib2) i(vib3) i(vib4)
+wrdata startup.txt cm1 cm2 cm3 cm4 i(vib1) i(vib2) i(vib3) i(vib4) i(viref)
 .endc
 .end

@@ -6,13 +6,13 @@ set period 100e-9
 set periods 30
 set vcm 0.9
 set band 0.01
-set nominal_bias {20e-6 20e-6 10e-6 10e-6}
+set bias_ratio {2 2 1 1}
 
 if {![info exists env(SIGNOFF_DIR)]} {
     puts stderr "SIGNOFF_DIR is not set: run this through signoff"
     exit 1
 }
-lassign [::scrim::waveform::read_table [file join $env(SIGNOFF_DIR) startup.txt] 8] times columns
+lassign [::scrim::waveform::read_table [file join $env(SIGNOFF_DIR) startup.txt] 9] times columns
 
 # output common mode at the end of each amplify phase
 set worst_settle 0.0
@@ -34,11 +34,14 @@ foreach stage {1 2 3 4} {
     set worst_error [expr {max($worst_error, $error)}]
 }
 
-# bias current of each OTA over the last period
+# bias current of each OTA over the last period, against the IREF pin current
 set to [lindex $times end]
 set from [expr {$to - $period}]
+set reference [::scrim::waveform::average $times [lindex $columns 8] $from $to]
+puts "IREF pin current [format %.2f [expr {$reference * 1e6}]] uA"
 set worst_bias 0.0
-foreach stage {1 2 3 4} nominal $nominal_bias {
+foreach stage {1 2 3 4} ratio $bias_ratio {
+    set nominal [expr {$ratio * $reference}]
     set current [::scrim::waveform::average $times [lindex $columns [expr {$stage + 3}]] $from $to]
     puts "stage $stage: bias current [format %.2f [expr {$current * 1e6}]] uA"
     set worst_bias [expr {max($worst_bias, abs($current / $nominal - 1.0) * 100.0)}]

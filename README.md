@@ -1,0 +1,117 @@
+# scrim-pipe
+
+scrim-pipe is an 8-bit, 10 MS/s pipelined ADC hard macro on SKY130 for the
+motor-control and sensor inputs of a microcontroller. Six 1.5-bit stages with
+flip-around MDACs and a 3-bit flash give 9 raw bits. Firmware sums a stored
+weight for each stage code and rounds the sum to 8 bits. A production test mode
+measures the DAC-step weights of stages one and two by accuracy bootstrapping
+(Soenen and Geiger, "An Architecture and An Algorithm for Fully Digital
+Correction of Monolithic Pipelined ADC's", IEEE Transactions on Circuits and
+Systems II, 1995), and the tester loads them back. The main figure is SNDR
+after that correction.
+
+```
+ VINP/VINN --> STAGE1 --> STAGE2 --> STAGE3 -> STAGE4 -> STAGE5 -> STAGE6 --> FLASH
+  taps -CAL1-^  taps -CAL2-^   (half-current OTA, 100 fF caps)              | 7 comparators
+      | C1H/C1L   | C2H/C2L     | C3..C6 (H/L)                               | F1..F7
+      v           v             v                                            v
+ +------------------ logic: align, calibration sequencer, weights ----------------+
+ | aligned codes (DOUT, DVALID)   TEST    forced codes, tap sign, DITH, CALDONE     |
+ +---------------------------------------------------------------------------------+
+ LADDER: 16 x res_high_po between VREFP and VREFN, thresholds, dither set, +-Vref/4 taps
+ CLKGEN: PH1, PH2 with early phases    BIAS: IB1..IB6 from IREF, VCMI
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus
+Verilog 13, tclsh 8.6 with tcltest, and the sign-off command `signoff`, which
+the project needs and does not contain. Only a `signoff run` whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on `signoff/pending`.
+
+Run the converter at the typical corner and print its SNDR:
+
+    make converter
+
+Pass the tests (tcltest, then `signoff run signoff/scrim_pipe.toml` whole,
+which is what CI runs through `.ci/run`):
+
+    make test
+
+Other targets: `make ripple`, `make rtl`, `make blocks CORNER=ss_cold` (every
+block bench at one corner) and `make cpu-periods` (CPU time of a 10-period
+converter run at each corner).
+
+## Ports
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| VINP, VINN | in | differential input, 1.2 V peak-to-peak around VCM |
+| VREFP, VREFN, VCM | in | 1.2 V, 0.6 V and 0.9 V references |
+| IREF | in | 10 uA bias current into the pin |
+| CLK | in | 10 MHz sampling clock, 50% duty |
+| CAL1, TNEG1, FORCE1, FH1, FL1 | in | stage one calibration input, tap sign and forced code |
+| CAL2, TNEG2, FORCE2, FH2, FL2 | in | the same for stage two |
+| DITH | in | raises every flash threshold by Vref/8 |
+| C1H, C1L to C6H, C6L | out | sub-ADC decisions of each stage |
+| F1 to F7 | out | flash thermometer code |
+| VDDA, VSSA | supply | 1.7 to 1.9 V analog supply and ground |
+
+The logic (`rtl/scrim_pipe_logic.sv`) drives the calibration inputs and reads
+the decisions. It aligns the codes of one sample, which is complete four clock
+periods after stage one samples it, and runs the calibration when TEST is
+asserted, no earlier than 20 periods after reset.
+
+## Calibration and correction
+
+When TEST is asserted the sequencer calibrates stage two and then stage one.
+For each it switches the stage input to the +Vref/4 tap with D forced to 0 and
+then +1, and to the -Vref/4 tap with D forced to -1 and then 0. It averages the
+back-end value of two samples a code (64 in the model), with DITH toggled on
+alternate samples and half an LSB9 added back on the dithered ones. The
+weights are W(+1) = B(tap+, D=0) - B(tap+, D=+1) and W(-1) = B(tap-, D=0) -
+B(tap-, D=-1), in LSB9 with six fraction bits. Stage one's back end includes
+stage two's new weights.
+
+Firmware, and `scripts/correct.tcl` in its place, forms
+
+    value = 255.5 + W1(D1) + W2(D2) + sum(D_k * 2^(8-k), k = 3..6) + (F - 3.5)
+    code  = floor((value + 0.5) / 2), clipped to 0..255
+
+with W(0) = 0, so every output code is two raw steps wide and its edge lies
+midway between raw codes.
+
+## Verification
+
+Every bench is a plain ngspice deck or a Tcl command in `benches/`, listed in
+`signoff/scrim_pipe.toml`, which includes the locked limits
+(`signoff/scrim_pipe.limits.toml`) and adds the project's own rows. The
+converter bench runs the whole core on transistors with the logic in ngspice's
+d_cosim (Icarus): the test mode with two samples a code and the weights taken
+from the sequencer's registers, then a 64-sample coherent sine of 7 cycles at
+-1 dBFS. It prints the corrected SNDR, the uncorrected SNDR, SFDR, ENOB, the
+four weights, each stage's output common mode when TEST starts, supply power
+and CPU time. Every figure in this README comes from the schematic, with
+estimated wire loads. Nothing has been drawn or extracted yet.
+
+Open items, unmet rows and parts not built yet are listed in
+`signoff/pending`, which CI prints. Design failures and their fixes are in
+`doc/failures.rst`, and the design review table is `doc/design_review.rst`.
+
+## Files
+
+| Folder | Contents |
+| --- | --- |
+| `spice/` | one hand-written subcircuit a block, and the stage, flash and top levels |
+| `benches/` | testbench decks and Tcl command benches, the co-simulation wrapper |
+| `rtl/` | synthesisable SystemVerilog: `align`, `cal_seq`, `scrim_pipe_logic` |
+| `model/` | real-number SystemVerilog model of the analog core |
+| `scripts/` | Tcl correction, spectrum, waveform and power code |
+| `tests/` | tcltest files, the logic testbench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table and design failure notes |
