@@ -21,7 +21,7 @@ XS4 S3P S3N T6 T10 VREFP VREFN VCM VCMI
 XS5 S4P S4N T6 T10 VREFP VREFN VCM VCMI
 + PH1 PH1B PH1E PH1EB PH2 PH2B S5P S5N C5H C5L IB5 VDDA VSSA stage_be wload=1
 XS6 S5P S5N T6 T10 VREFP VREFN VCM VCMI
-+ PH2 PH2B PH2E PH2EB PH1 PH1B S6P S6N C6H C6L IB6 VDDA VSSA stage_be wload=1
++ PH2 PH2B PH2E PH2EB PH1 PH1B S6P S6N C6H C6L IB6 VDDA VSSA stage_be wload=6
 
 * flash strobes with the odd stages
 XDB DITH VSSA VSSA VDDA VDDA DITHB sky130_fd_sc_hd__inv_1
