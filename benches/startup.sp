@@ -45,6 +45,7 @@ XS4 s3p s3n t6 t10 vrefp vrefn vcm vcmi
 .include $ROOT/spice/stage_cal.spice
 .include $ROOT/spice/stage_be.spice
 
+.option klu
 .save v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) i(vib1) i(vib2) i(vib3) i(vib4) i(viref)
 .tran 0.5n 3u
 .control

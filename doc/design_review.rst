@@ -46,7 +46,10 @@ it and the test or run that covers it. A case marked *open* is on
        the flash about 45 degrees, stage two below 60 at ff_hot).
      - serious
      - The half OTA scales every width by 0.5. Each MDAC has a MIM load
-       (``wload``) sized so C_L/beta stays at the stage-one value.
+       (``wload``). Switch junctions, OTA drains and CMFB capacitors put the
+       real C_L/beta at 2.6 to 2.9 pF, so only stage six, on the flash, gets
+       extra load (a 6 um square, 72 fF a side). The loops bench shows at
+       least 75.6 degrees without matching C_L/beta stage by stage.
      - ``loops`` at every corner and at -40, 27 and 85 C (``pm_loops``,
        ``cm_pm_loops``).
    * - 4
@@ -117,3 +120,26 @@ it and the test or run that covers it. A case marked *open* is on
        (stage two from falling-edge registers), and the stage latches the
        forced code at the end of sampling.
      - ``rtl`` bench; converter calibration at every corner.
+
+Changes to the plan
+-------------------
+
+The blocks keep the plan's structure. These interfaces differ from its block
+table, each for the reason given.
+
+* ``comp`` has a seventh signal port, RDY, high once the StrongARM has
+  resolved in the current evaluate phase. The stage closes its reference
+  switches on PHA and both comparators' RDY, which is the plan's rule that the
+  DAC switches close only after both comparators have resolved.
+* ``ota`` makes CMREF itself, from a quarter-size replica of its common-mode
+  control devices, so CMREF tracks the OTA over corners. ``mdac1`` and
+  ``mdac_be`` therefore have no CMREF port.
+* ``mdac1`` and ``mdac_be`` take the decision as DH, DL and DEN (thermometer
+  bits and enable) in place of DP and DN, and ``mdac1`` takes CALB beside CAL.
+  The switch drives are decoded inside the MDAC.
+* The calibration tap sign is chosen in ``stage_cal`` by four LVT gates on
+  T6 and T10 under TNEG, so ``mdac1`` sees one tap pair.
+* Stage two's calibration settings change on the falling clock edge, and
+  each calibrated stage latches its forced code while it samples (finding 13).
+* VCMI is VDDA/4 from a res_high_po divider, buffered by a two-stage
+  amplifier and decoupled by 7.2 pF of MIM.

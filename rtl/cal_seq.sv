@@ -50,7 +50,7 @@ module cal_seq #(
     logic [AVG_LOG2:0]    repeat_count;
     logic [2:0]           drain_count;
     logic [1:0]           test_sync;
-    setting_t             issue;
+    setting_t             current;
     setting_t             tags [LAT];
     setting_t             oldest, newest;
     logic                 dith_prev;
@@ -63,9 +63,9 @@ module cal_seq #(
 
     // setting for this edge
     always_comb begin
-        issue.valid  = (state == RUN);
-        issue.stage1 = stage1;
-        issue.code   = code;
+        current.valid  = (state == RUN);
+        current.stage1 = stage1;
+        current.code   = code;
     end
 
     // sequence
@@ -127,7 +127,7 @@ module cal_seq #(
         end else begin
             dith      <= (state == RUN || state == DRAIN) ? !dith : 1'b0;
             dith_prev <= dith;
-            tags[0]   <= issue;
+            tags[0]   <= current;
             for (int i = 1; i < LAT; i++) tags[i] <= tags[i - 1];
         end
 
@@ -178,11 +178,11 @@ module cal_seq #(
         if (!rst_n) begin
             {cal1, tneg1, force1, force1_h, force1_l} <= '0;
         end else begin
-            cal1     <= issue.valid && issue.stage1;
-            tneg1    <= issue.code[1];
-            force1   <= issue.valid && issue.stage1;
-            force1_h <= (issue.code == 2'd1);
-            force1_l <= (issue.code != 2'd2);
+            cal1     <= current.valid && current.stage1;
+            tneg1    <= current.code[1];
+            force1   <= current.valid && current.stage1;
+            force1_h <= (current.code == 2'd1);
+            force1_l <= (current.code != 2'd2);
         end
 
     // stage two samples in the low half, so its setting moves on the falling edge
