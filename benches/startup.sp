@@ -15,10 +15,10 @@ RIREF vdda iref_src 1meg
 VIREF iref_src iref 0
 VCLK clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 RCLK clk_src clk 50
-VINP inp_src 0 sin(0.9 0.1 1.09375meg)
-RINP inp_src vinp 50
-VINN inn_src 0 sin(0.9 -0.1 1.09375meg)
-RINN inn_src vinn 50
+* Hold the input at VCM, because a moving residue moves each output's common
+* mode by about 10 mV and would hide the start-up time.
+RINP vcm vinp 50
+RINN vcm vinn 50
 
 XLAD vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vssa ladder
 XCLK clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdda vssa clkgen
