@@ -111,7 +111,9 @@ it and the test or run that covers it. A case marked *open* is on
      - moderate
      - ``startup`` also prints the worst final output common mode error from
        VCM and the worst OTA bias current error, each held by a project row.
-     - ``startup`` rows ``startup_cm`` and ``startup_bias``.
+     - ``startup`` rows ``startup_cm`` and ``startup_bias``. The bias row
+       holds everywhere. ``startup_cm`` and the locked ``startup`` row are
+       open at four of nine points (see ``doc/failures.rst``).
    * - 13
      - A stage's forced code and calibration input changing on the clock edge
        that ends its sampling race the top-plate switch.

@@ -84,3 +84,54 @@ the 0.85 uA that the 1 Mohm across the testbench's reference source adds to
 IREF. That tunes the block to one testbench. The mirror now has exact ratios,
 and the bias and start-up benches judge each output against its ratio times
 the current that actually enters the IREF pin.
+
+Output common mode below VCM and late start-up
+----------------------------------------------
+
+Every OTA's output common mode settles 25 to 56 mV below VCM, because the
+quarter-size replica that makes CMREF does not match the common-mode control
+devices at their operating point. The common mode also moves by 5 to 16 mV
+when a stage's decision changes, because the PMOS switch to REFP and the NMOS
+switch to REFN inject unequal charge. In the start-up bench a decision that
+changes late in a back-end stage moves the common mode out of its 10 mV band
+after it had settled, so the measured settling time runs past 2000 ns at
+ff_hot (-40 and 85 C).
+
+Three attempts are recorded, each at tt and 27 C with the input held at VCM
+(the first also in the whole sign-off run of every corner):
+
+#. Replica diode 3 um (the design as it stands): 45.6 mV below VCM, settled
+   in 747 ns. Over every corner and temperature the error reaches 55.8 mV
+   (tt, 85 C) and the settling time 2847 ns (ff_hot, -40 C).
+#. Replica diode 5 um: 13.3 mV from VCM, but a 16 mV step at 2 us put the
+   settling time at 2547 ns.
+#. Replica diode 6 um: 29.0 mV above VCM and 2747 ns.
+
+The replica sets the error but not the late steps. The fix to try next is a
+reference switch pair with matched charge injection (a transmission gate to
+each reference) together with a replica biased at the control devices' drain
+voltage. Until then the rows ``startup`` and ``startup_cm`` are open in
+``signoff/pending``.
+
+Flash input compressed by comparator kickback
+---------------------------------------------
+
+The first converter run at tt gave 49.05 dB after correction. After the
+flash gained 0.8 pF of MIM on each threshold input (see "Outer flash
+thresholds 30% small"), the sign-off run of commit a3a3bcc gave 45.35 dB at
+tt, 43.46 dB at ss_cold and 45.50 dB at ff_hot. Fitted against the ideal sine,
+the error follows the flash code, +1.0 LSB9 at F = 2 and -1.0 LSB9 at F = 5,
+and the flash codes span 2 to 5 where the first run spanned 1 to 6. The seven
+StrongARM comparators kick both of their input pairs at the strobe. The
+threshold pair now sits on 0.8 pF, while the signal pair sits on stage six's
+output, whose impedance at the strobe is set by about 0.1 to 0.2 pF. So the
+kicks no longer cancel, and a residue error that grows with the
+input remains, which compresses the flash's effective gain. The flash bench
+drives the signal pair from 50 ohm, which is why it showed the opposite error
+before the MIMs were added.
+
+The calibration cannot remove this, because stage two's calibration residues
+reach the flash near its zero threshold and the error is at the outer codes.
+The fixes under test load stage six's output to match the threshold side, or
+take the threshold MIMs out and judge the flash from a source impedance like
+stage six's.
