@@ -24,7 +24,59 @@ after that correction.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with estimated wire loads, in
+the whole sign-off run (`make test` in a clean clone) of commit a3a3bcc on
+2026-12-20, which took 3,027 s of wall time on 8 cores. The worst value over
+corners (and temperatures, where a row has them) is given. Rows marked open
+are on `signoff/pending` with their reasons.
+
+| Row | Limit | Result | Worst at | Status |
+| --- | --- | --- | --- | --- |
+| sndr_typ, calibrated SNDR | >= 46 dB | 45.35 dB | tt | open |
+| sndr_corners | >= 43 dB | 43.46 dB (45.50 at ff_hot) | ss_cold | met |
+| sndr_ripple, 50 mV at 2.5 MHz on VDDA | >= 44 dB | 44.97 dB | tt | met |
+| power, every supply and reference | <= 12 mW | 3.29 mW | tt | met |
+| settle_s1, stage one residue to 0.1% | <= 45 ns | 24.5 ns | ss_cold, 85 C | met on the schematic |
+| pm_s1, stage one loop | >= 60 deg | 83.4 deg | ff_hot, -40 C | met on the schematic |
+| cm_pm_s1, stage one CMFB loop | >= 45 deg | 75.4 deg | ff_hot, -40 C | met on the schematic |
+| pm_loops, stages two, three and six | >= 60 deg | 75.6 deg | ss_cold, -40 C | met |
+| cm_pm_loops | >= 45 deg | 71.3 deg | ss_cold, -40 C | met |
+| startup, common mode within 10 mV | <= 2000 ns | 2847 ns | ff_hot, -40 C | open |
+| comp_offset, mean and 3 sigma of 20 samples | +-50 mV | -30.8 mV | ss_cold | met |
+| rtl_bench, logic testbench failures | 0 | 0 (one listed miss) | Icarus | met |
+| rtl_reset, unknown bits after reset | 0 | 0 | Icarus | met |
+| model_agreement, inl, cal_recovery | | not built | | open |
+| flow_route, flow_antenna, flow_setup, flow_hold | | not built | | open |
+
+The project's own rows, all from the same run:
+
+| Row | Limit | Result | Status |
+| --- | --- | --- | --- |
+| switch_ron, input and calibration gates | <= 2500 ohm | 1980 ohm (ss_cold, -40 C) | met |
+| clk_nonoverlap / clk_early_lead / clk_early_lag | >= 1 / >= 0.3 / <= 0.8 ns | 1.42 / 0.42 / 0.53 ns | met |
+| clk_high / clk_edge / clk_skew | >= 47 / <= 0.5 / <= 0.1 ns | 47.7 / 0.41 / 0.065 ns | met |
+| bias_error / bias_vcmi / bias_power | <= 5 % / 0.40 to 0.50 V / <= 100 uA | 0.98 % / 0.424 to 0.475 V / 47.6 uA | met |
+| startup_cm / startup_bias | <= 50 mV / <= 5 % | 55.8 mV (tt, 85 C) / 0.95 % | open / met |
+| comp_delay / comp_ready / comp_power | <= 1 ns / <= 1 ns / <= 5.3 uW | 0.73 / 0.51 ns / 1.61 uW | met |
+| flash_thresholds / flash_bubbles | <= 15 mV / 0 | 10.0 mV / 0 | met |
+
+The four stage weights from the sequencer (W1(+1), W1(-1), W2(+1), W2(-1)),
+in LSB9, were 128, -128, 64 and -64 at tt, 128.5, -129, 64.5 and -64 at
+ss_cold, and 127, -127.5, 63.5 and -64 at ff_hot. The planted fault `tests/faults/clkgen_early_swapped.patch` was caught
+by clk_early_lead at every corner.
+
+### CPU time
+
+| Run | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| converter, 122 periods (sign-off run of a3a3bcc) | 46.1 min | 46.0 min | 42.9 min |
+| supply_ripple, 122 periods (same run) | 46.2 min | | |
+| converter, 10 periods (`make cpu-periods`, commit 4b7280e) | 4.64 min | 5.45 min | 4.31 min |
+
+About 70 s of each run is parsing and the operating point, so a period costs
+about 21 s at tt, 26 s at ss_cold and 19 s at ff_hot on one core. The
+converter deck sets `.option klu` and `xtrtol=7`, without which a period took
+160 s (see `doc/failures.rst`).
 
 ## Using it
 
