@@ -132,6 +132,18 @@ before the MIMs were added.
 
 The calibration cannot remove this, because stage two's calibration residues
 reach the flash near its zero threshold and the error is at the outer codes.
-The fixes under test load stage six's output to match the threshold side, or
-take the threshold MIMs out and judge the flash from a source impedance like
-stage six's.
+Three attempts were run as whole converter runs (``signoff sim``, 2026-12-20):
+
+#. Threshold MIMs taken out of the flash, stage six at 6 um: 50.35 dB at tt. The
+   flash bench then misses its threshold row by 135 mV, because its 50 ohm
+   source is far stiffer than stage six.
+#. Stage six's output load raised to a 20 um MIM a side (about 0.8 pF, equal
+   to the threshold side): 45.88 dB at tt, 45.70 dB at ss_cold, 46.50 dB at ff_hot and
+   39.65 dB with supply ripple. The loops bench then gives at least 80.1 degrees.
+#. Both: 49.28 dB at tt.
+
+The first reaches 46 dB at tt, but it has not yet been run at the other
+corners or with supply ripple, and the flash bench needs a source impedance
+like stage six's before its threshold row can judge it. The design therefore
+keeps the netlists that the whole sign-off run tested, and ``sndr_typ`` stays
+open.
