@@ -78,40 +78,24 @@ test calibration-1 {true weights under a 0.1% stage gain error keep the correcte
     expr {$worst <= 0.5 + 1e-9}
 } -result 1
 
-test read-codes-1 {stage one is the last character of each word} -setup {
-    set path [makeFile "0 000001 111111 5\n1 100000 100001 3" codes.txt]
-} -body {
-    ::scrim::correct::read_codes $path
-} -cleanup {
-    removeFile codes.txt
+test read-codes-1 {stage one is the last character of each word} -body {
+    ::scrim::correct::read_codes [file join $cases codes_two_words.txt]
 } -result {{0 {1 0 0 0 0 0} 5} {1 {0 -1 -1 -1 -1 1} 3}}
 
-test read-codes-2 {a garbled line fails} -setup {
-    set path [makeFile "0 00001 111111 5" codes.txt]
-} -body {
-    ::scrim::correct::read_codes $path
-} -cleanup {
-    removeFile codes.txt
+test read-codes-2 {a garbled line fails} -body {
+    ::scrim::correct::read_codes [file join $cases codes_short_word.txt]
 } -returnCodes error -match glob -result {*cannot parse line*}
 
-test read-codes-3 {an empty file fails} -setup {
-    set path [makeFile "" codes.txt]
-} -body {
-    ::scrim::correct::read_codes $path
-} -cleanup {
-    removeFile codes.txt
+test read-codes-3 {an empty file fails} -body {
+    ::scrim::correct::read_codes [file join $cases codes_empty.txt]
 } -returnCodes error -match glob -result {*no codes}
 
 test read-weights-1 {register values are LSB9 with six fraction bits} -body {
     ::scrim::correct::read_weights [file join $cases weights_example.txt]
 } -result {w1_pos 127.75 w1_neg -128.25 w2_pos 64.015625 w2_neg -63.5}
 
-test read-weights-2 {a missing weight fails} -setup {
-    set path [makeFile "w1_pos 8176\nw1_neg -8208\nw2_pos 4097" weights.txt]
-} -body {
-    ::scrim::correct::read_weights $path
-} -cleanup {
-    removeFile weights.txt
+test read-weights-2 {a missing weight fails} -body {
+    ::scrim::correct::read_weights [file join $cases weights_missing.txt]
 } -returnCodes error -match glob -result {*weight w2_neg missing}
 
 cleanupTests

@@ -50,6 +50,15 @@ test sfdr-1 {the largest spur sets SFDR, whichever comes first} -body {
          [format %.1f [dict get [::scrim::spectrum::analyze $two 7] sfdr_db]]
 } -result {40.0 40.0}
 
+test dc-1 {a DC offset moves neither SNDR nor SFDR, so bin 0 is not noise} -body {
+    set clean [sine 64 7 1.0 0.01]
+    set offset [lmap sample $clean {expr {$sample + 127.5}}]
+    set a [::scrim::spectrum::analyze $clean 7]
+    set b [::scrim::spectrum::analyze $offset 7]
+    list [format %.2f [dict get $b sndr_db]] [format %.2f [dict get $b sfdr_db]] \
+         [format %.3f [expr {abs([dict get $b sndr_db] - [dict get $a sndr_db])}]]
+} -result {40.00 40.00 0.000}
+
 test enob-1 {ENOB follows SNDR} -body {
     format %.3f [dict get [::scrim::spectrum::analyze [sine 64 7 1.0 0.01] 7] enob]
 } -result 6.352

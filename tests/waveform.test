@@ -38,12 +38,8 @@ test read-table-1 {a two-column wrdata table reads back} -body {
     list [llength $times] [expr {[lindex $data 0 1] * 1e3}] [expr {[lindex $data 1 2] * 1e3}]
 } -result {3 1.0 2.5}
 
-test read-table-2 {a garbled table fails} -setup {
-    set path [makeFile "0 1 0\n1e-9 x 1e-9 2" table.txt]
-} -body {
-    ::scrim::waveform::read_table $path 2
-} -cleanup {
-    removeFile table.txt
+test read-table-2 {a garbled table fails} -body {
+    ::scrim::waveform::read_table [file join $cases table_garbled.txt] 2
 } -returnCodes error -match glob -result {*cannot parse line*}
 
 test sample-1 {samples are interpolated at each instant} -body {
