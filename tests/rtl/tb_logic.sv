@@ -59,6 +59,86 @@ module tb_logic;
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknowns++;
     endtask
 
+    // ideal codes of one sample, worked out here apart from the model
+    task automatic reference_codes(input real x, output logic [5:0] h, output logic [5:0] l,
+                                   output logic [2:0] f, output logic [8:0] value);
+        real r;
+        r = x;
+        value = '0;
+        for (int k = 0; k < 6; k++) begin
+            h[k] = (r > 0.15);
+            l[k] = (r > -0.15);
+            value = value + ((9'(h[k]) + 9'(l[k])) << (7 - k));
+            r = 2.0 * r - ($itor(h[k]) + $itor(l[k]) - 1.0) * 0.6;
+        end
+        f = '0;
+        for (int i = 0; i < 7; i++)
+            if (r > (i - 3) * 0.15) f++;
+        value = value + 9'(f);
+    endtask
+
+    // convert a random sequence and check every word at its latency
+    // A new input is set after each rising edge and stage one takes it on the
+    // falling edge. Rising edge four captures its flash code, so the whole
+    // aligned word stands from there until edge five reads it.
+    task automatic conversion_case(input string name);
+        localparam int SAMPLES = 48;
+        real values [SAMPLES];
+        logic [5:0] h, l;
+        logic [2:0] f;
+        logic [8:0] value;
+        int seed;
+        $display("case %s", name);
+        case_failures = 0;
+        for (int k = 0; k < 6; k++) begin
+            u_model.gain[k] = 1.0;
+            u_model.cap_a[k] = 0.5;
+            u_model.cap_b[k] = 0.5;
+        end
+        seed = 7;
+        for (int i = 0; i < SAMPLES; i++)
+            values[i] = ($itor($urandom(seed) % 2000) - 999.5) * 0.00057;
+        for (int i = 0; i < SAMPLES + 4; i++) begin
+            @(posedge clk);
+            #1;
+            if (i >= 4) begin
+                reference_codes(values[i - 4], h, l, f, value);
+                if (code_h !== h || code_l !== l || flash_code !== f || dout !== value) begin
+                    case_failures++;
+                    $display("FAIL word %0d: %b %b %0d %0d, expected %b %b %0d %0d",
+                             i - 4, code_h, code_l, flash_code, dout, h, l, f, value);
+                end
+            end
+            if (i < SAMPLES) vin = values[i];
+        end
+        vin = 0.0;
+        if (case_failures > 0) failures++;
+        $display("result %s: %s", name, case_failures > 0 ? "fail" : "pass");
+    endtask
+
+    // force bubbled thermometer words into the flash register
+    logic [6:0] bubble_word;
+
+    task automatic bubble_case(input string name);
+        logic [6:0] words [3] = '{7'b0101111, 7'b0011011, 7'b1000001};
+        int want [3] = '{5, 4, 2};
+        $display("case %s", name);
+        case_failures = 0;
+        for (int i = 0; i < 3; i++) begin
+            @(negedge clk);
+            bubble_word = words[i];
+            force u_logic.u_align.flash_q = bubble_word;
+            #1;
+            release u_logic.u_align.flash_q;
+            if (flash_code !== 3'(want[i])) begin
+                case_failures++;
+                $display("FAIL bubble %b: flash code %0d, expected %0d", words[i], flash_code, want[i]);
+            end
+        end
+        if (case_failures > 0) failures++;
+        $display("result %s: %s", name, case_failures > 0 ? "fail" : "pass");
+    endtask
+
     // calibrate and compare with the model's true weights
     task automatic calibrate_case(input string name);
         real g1, g2, a1, b1, a2, b2;
@@ -89,6 +169,10 @@ module tb_logic;
         #1;
         count_unknowns();
         rst_n = 1'b1;
+
+        // conversion and encoding with ideal stages
+        conversion_case("conversion");
+        bubble_case("flash_bubbles");
 
         // ideal stages
         calibrate_case("ideal");
