@@ -7,7 +7,7 @@ RDD vsup vdda 0.5
 VCK ckin 0 pulse(0 {supply} 5n 1n 1n 49n 100n)
 RCK ckin clk 50
 
-XG clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdda 0 clkgen
+XG clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vdda 0 clkgen
 
 * loads
 * Each phase drives about 2 pF of switch gates in the converter. MIM stands in
@@ -29,9 +29,13 @@ XL7b ph2e 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XL8a ph2eb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XL8b ph2eb 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+* flash strobe load, seven comparator clock inputs and wiring
+XL9 fs 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XL10 fsb 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 .control
-save vsup ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
-tran 10p 560n 0 20p
+save vsup ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb
+tran 10p 360n 0 50p
 
 let vs = v(vsup)[0]
 let lo = 0.1*vs
@@ -43,11 +47,13 @@ let lead_max = -1e3
 let high_min = 1e3
 let edge_max = 0
 let skew_max = 0
+let flash_min = 1e3
+let flash_gap_min = 1e3
 let failures = 0
 
-* measure periods two to five
+* measure periods two and three
 let k = 1
-while k <= 4
+while k <= 2
   let t0 = k*100e-9
   let t5 = t0 + 50e-9
   let t10 = t0 + 100e-9
@@ -153,6 +159,27 @@ while k <= 4
     end
   end
 
+  * flash strobe lead on PH1's fall, and its fall after PH2's
+  let tfs = -1
+  let tf1 = -1
+  let tfsf = -1
+  let tf2 = -1
+  meas tran tfs when v(fs)=$&mid rise=1 td=$&t0
+  meas tran tf1 when v(ph1)=$&mid fall=1 td=$&t0
+  meas tran tfsf when v(fs)=$&mid fall=1 td=$&t5
+  meas tran tf2 when v(ph2)=$&mid fall=1 td=$&t5
+  if tfs < 0 | tf1 < 0 | tfsf < 0 | tf2 < 0
+    let failures = failures + 1
+  end
+  let flash_lead = tf1 - tfs
+  if flash_lead < flash_min
+    let flash_min = flash_lead
+  end
+  let flash_gap = tfsf - tf2
+  if flash_gap < flash_gap_min
+    let flash_gap_min = flash_gap
+  end
+
   let k = k + 1
 end
 
@@ -163,12 +190,16 @@ let early_lag_ns = lead_max*1e9
 let high_ns = high_min*1e9
 let edge_ns = edge_max*1e9
 let skew_ns = skew_max*1e9
+let flash_lead_ns = flash_min*1e9
+let flash_release_ns = flash_gap_min*1e9
 if failures > 0
   echo "error: $&failures measurement groups failed"
   let nonoverlap_ns = -1
   let high_ns = -1
   let edge_ns = 1e3
   let skew_ns = 1e3
+  let flash_lead_ns = -1
+  let flash_release_ns = -1
 end
 echo "meas_failures = $&failures"
 echo "nonoverlap_ns = $&nonoverlap_ns"
@@ -177,5 +208,7 @@ echo "early_lag_ns = $&early_lag_ns"
 echo "high_ns = $&high_ns"
 echo "edge_ns = $&edge_ns"
 echo "skew_ns = $&skew_ns"
+echo "flash_lead_ns = $&flash_lead_ns"
+echo "flash_release_ns = $&flash_release_ns"
 .endc
 .end

@@ -34,7 +34,7 @@ Cw1 T2 VSSA 5f
 Cw2 C1 VSSA 5f
 .ends
 
-.subckt clkgen CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDA VSSA
+.subckt clkgen CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB FS FSB VDDA VSSA
 
 * input buffer
 XI1 CLK VSSA VSSA VDDA VDDA CKB sky130_fd_sc_hd__inv_2
@@ -79,4 +79,10 @@ XP1 NM1 PH1 PH1B VDDA VSSA clkgen_drive
 XP1E NE1 PH1E PH1EB VDDA VSSA clkgen_drive
 XP2 NM2 PH2 PH2B VDDA VSSA clkgen_drive
 XP2E NE2 PH2E PH2EB VDDA VSSA clkgen_drive
+
+* flash strobe
+* FS is taken from the latch, three delay cells ahead of PH1E, so it rises over 1 ns before
+* PH1 falls and the flash decides while stage six still holds its residue.
+* It falls just after PH2, before PH1 rises.
+XPFS S1 FS FSB VDDA VSSA clkgen_drive
 .ends
