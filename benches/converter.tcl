@@ -18,6 +18,13 @@ if {$timing_only} {
     }
 }
 set period 100e-9
+set print_step 0.5e-9
+
+# largest time step
+# The default cap is the print step, which put a time point every 0.5 ns
+# between clock edges and tripled the run's Newton iterations there. The
+# truncation error control still sets the step while a residue settles.
+set max_step 2e-9
 set samples 64
 set cycles 7
 set full_scale 0.6
@@ -131,7 +138,7 @@ XDUT vinp vinn vrefp vrefn vcm iref clk
 
 .save [join $saves]
 .option klu
-.tran 0.5n $tstop
+.tran $print_step $tstop 0 $max_step
 .control
 run
 let supply_vdda = -i(vvdda)
@@ -157,11 +164,22 @@ puts $init "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt
 puts $init "set xtrtol=7"
 close $init
 
-# run
+# run, echoing the logic's period count while ngspice works
 puts "running ngspice for $periods periods"
 set start [clock milliseconds]
 cd $work
-set status [catch {exec bash -c {TIMEFORMAT='cpu %U %S'; time ngspice -b converter.sp > ngspice.log 2>&1} 2> cpu.txt} message]
+set script {TIMEFORMAT='cpu %U %S'; time ngspice -b converter.sp 2>&1}
+set pipe [open "|[list bash -c $script] 2> cpu.txt" r]
+set log_out [open ngspice.log w]
+while {[gets $pipe line] >= 0} {
+    puts $log_out $line
+    if {[string match "period *" $line]} {
+        puts $line
+        flush stdout
+    }
+}
+close $log_out
+set status [catch {close $pipe} message]
 set wall [expr {([clock milliseconds] - $start) / 1000.0}]
 set channel [open ngspice.log r]
 set log [read $channel]

@@ -39,6 +39,13 @@ module scrim_pipe_cosim (
         caldone_seen = 1'b0;
     end
 
+    // report progress every ten periods
+    always @(posedge clk)
+        if (sample % 10 == 0) begin
+            $display("period %0d", sample);
+            $fflush();
+        end
+
     // write every aligned word, and the converted ones after calibration
     always @(posedge clk) begin
         sample <= sample + 1;
