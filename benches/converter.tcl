@@ -22,8 +22,10 @@ set print_step 0.5e-9
 
 # largest time step
 # The default cap is the print step, which put a time point every 0.5 ns
-# between clock edges and tripled the run's Newton iterations there. The
+# between clock edges and cost a third of the run's Newton iterations. The
 # truncation error control still sets the step while a residue settles.
+# Device bypass skips MOS evaluations whose terminal voltages have not moved
+# by more than the tolerances, which saves about a tenth of the load time.
 set max_step 2e-9
 set samples 64
 set cycles 7
@@ -137,7 +139,7 @@ XDUT vinp vinn vrefp vrefn vcm iref clk
 + f1 f2 f3 f4 f5 f6 f7 vdda vssa scrim_pipe
 
 .save [join $saves]
-.option klu
+.option klu bypass=1
 .tran $print_step $tstop 0 $max_step
 .control
 run
