@@ -6,7 +6,7 @@ source [file join $root scripts spectrum.tcl]
 source [file join $root scripts power.tcl]
 
 set ripple [expr {"-ripple" in $argv}]
-set periods 122
+set periods 112
 
 # a short timing run (make cpu-periods) measures CPU per period and stops there
 set timing_only [info exists env(SCRIM_PERIODS)]

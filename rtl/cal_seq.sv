@@ -54,7 +54,10 @@ module cal_seq #(
     setting_t             tags [LAT];
     setting_t             oldest, newest;
     logic                 dith_prev;
-    logic signed [23:0]   acc [4];
+    logic signed [23:0]   acc2 [4];
+    logic signed [23:0]   acc1 [4];
+    logic [AVG_LOG2:0]    stage2_pos [4];
+    logic [AVG_LOG2:0]    stage2_neg [4];
 
     // synchronise the tester's input
     always_ff @(posedge clk or negedge rst_n)
@@ -95,8 +98,11 @@ module cal_seq #(
                         repeat_count <= '0;
                         code         <= code + 1'b1;
                         if (code == 2'd3) begin
-                            state       <= DRAIN;
-                            drain_count <= '0;
+                            stage1 <= 1'b1;
+                            if (stage1) begin
+                                state       <= DRAIN;
+                                drain_count <= '0;
+                            end
                         end
                     end else begin
                         repeat_count <= repeat_count + 1'b1;
@@ -106,12 +112,7 @@ module cal_seq #(
                     if (drain_count == 3'(LAT)) state <= SOLVE;
                 end
                 SOLVE:
-                    if (stage1) begin
-                        state <= DONE;
-                    end else begin
-                        state  <= RUN;
-                        stage1 <= 1'b1;
-                    end
+                    state <= DONE;
                 DONE:
                     if (!test_sync[1]) state <= IDLE;
                 default: state <= WAIT;
@@ -136,41 +137,60 @@ module cal_seq #(
 
     // back-end value in LSB9/64: stages three to six, flash and dither half step
     logic signed [23:0] back_end;
-    logic signed [15:0] stage2_weight;
 
     always_comb begin
         back_end = 24'(flash_code) <<< 6;
         for (int k = 2; k < 6; k++)
             back_end = back_end + ((24'(code_h[k]) + 24'(code_l[k])) <<< (13 - k));
         back_end = back_end + (dith_prev ? 24'sd32 : 24'sd0);
+    end
 
-        case ({code_h[1], code_l[1]})
-            2'b11:   stage2_weight = w2_pos;
-            2'b00:   stage2_weight = w2_neg;
-            default: stage2_weight = '0;
-        endcase
-        if (oldest.stage1) back_end = back_end + 24'(stage2_weight);
+    // stage two's weights from its sums, and stage one's with them
+    // Stage one's samples are taken before stage two's weights are known, so
+    // stage two's term enters through the count of each of its codes.
+    logic signed [15:0] w2_pos_new, w2_neg_new;
+    logic signed [31:0] total1 [4];
+
+    always_comb begin
+        w2_pos_new = 16'((acc2[0] - acc2[1]) >>> AVG_LOG2);
+        w2_neg_new = 16'((acc2[3] - acc2[2]) >>> AVG_LOG2);
+        for (int i = 0; i < 4; i++)
+            total1[i] = 32'(acc1[i]) + $signed({1'b0, stage2_pos[i]}) * w2_pos_new
+                                     + $signed({1'b0, stage2_neg[i]}) * w2_neg_new;
     end
 
     // accumulate and solve
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            for (int i = 0; i < 4; i++) acc[i] <= '0;
+            for (int i = 0; i < 4; i++) begin
+                acc2[i]       <= '0;
+                acc1[i]       <= '0;
+                stage2_pos[i] <= '0;
+                stage2_neg[i] <= '0;
+            end
             w1_pos <= W1_NOMINAL;
             w1_neg <= -W1_NOMINAL;
             w2_pos <= W2_NOMINAL;
             w2_neg <= -W2_NOMINAL;
         end else if (state == SOLVE) begin
-            if (stage1) begin
-                w1_pos <= 16'((acc[0] - acc[1]) >>> AVG_LOG2);
-                w1_neg <= 16'((acc[3] - acc[2]) >>> AVG_LOG2);
-            end else begin
-                w2_pos <= 16'((acc[0] - acc[1]) >>> AVG_LOG2);
-                w2_neg <= 16'((acc[3] - acc[2]) >>> AVG_LOG2);
+            w2_pos <= w2_pos_new;
+            w2_neg <= w2_neg_new;
+            w1_pos <= 16'((total1[0] - total1[1]) >>> AVG_LOG2);
+            w1_neg <= 16'((total1[3] - total1[2]) >>> AVG_LOG2);
+            for (int i = 0; i < 4; i++) begin
+                acc2[i]       <= '0;
+                acc1[i]       <= '0;
+                stage2_pos[i] <= '0;
+                stage2_neg[i] <= '0;
             end
-            for (int i = 0; i < 4; i++) acc[i] <= '0;
+        end else if (oldest.valid && oldest.stage1) begin
+            acc1[oldest.code] <= acc1[oldest.code] + back_end;
+            if (code_h[1] && code_l[1])
+                stage2_pos[oldest.code] <= stage2_pos[oldest.code] + 1'b1;
+            if (!code_h[1] && !code_l[1])
+                stage2_neg[oldest.code] <= stage2_neg[oldest.code] + 1'b1;
         end else if (oldest.valid) begin
-            acc[oldest.code] <= acc[oldest.code] + back_end;
+            acc2[oldest.code] <= acc2[oldest.code] + back_end;
         end
 
     // stage one changes on the rising edge, where its sampling starts
