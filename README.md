@@ -95,29 +95,39 @@ which is what CI runs through `.ci/run`):
 
     make test
 
+`.ci/run` installs Tcl, make and rsync from Debian's packages when they are
+missing, but it only checks for ngspice, Icarus Verilog and `signoff`. The
+machine image carries ngspice 45 with its d_cosim glue for Icarus (`ivlng.so`,
+`ivlng.vpi`, `libvvp.so`) and Icarus 13, while Debian's packages are ngspice 44
+and Icarus 12 without that glue, so installing them would not give a working
+co-simulation. A missing tool stops CI with an error.
+
 Other targets: `make ripple`, `make rtl`, `make blocks CORNER=ss_cold` (every
 block bench at one corner) and `make cpu-periods` (CPU time of a 10-period
 converter run at each corner).
 
 ## Ports
 
-| Port | Direction | Function |
-| --- | --- | --- |
-| VINP, VINN | in | differential input, 1.2 V peak-to-peak around VCM |
-| VREFP, VREFN, VCM | in | 1.2 V, 0.6 V and 0.9 V references |
-| IREF | in | 10 uA bias current into the pin |
-| CLK | in | 10 MHz sampling clock, 50% duty |
-| CAL1, TNEG1, FORCE1, FH1, FL1 | in | stage one calibration input, tap sign and forced code |
-| CAL2, TNEG2, FORCE2, FH2, FL2 | in | the same for stage two |
-| DITH | in | raises every flash threshold by Vref/8 |
-| C1H, C1L to C6H, C6L | out | sub-ADC decisions of each stage |
-| F1 to F7 | out | flash thermometer code |
-| VDDA, VSSA | supply | 1.7 to 1.9 V analog supply and ground |
+| Port | Direction | Domain | Function |
+| --- | --- | --- | --- |
+| VINP, VINN | in | VDDA | differential input, 1.2 V peak-to-peak around VCM |
+| VREFP, VREFN, VCM | in | VDDA | 1.2 V, 0.6 V and 0.9 V references |
+| IREF | in | VDDA | 10 uA bias current into the pin |
+| CLK | in | VDDA | 10 MHz sampling clock, 50% duty |
+| CAL1, TNEG1, FORCE1, FH1, FL1 | in | VDDA, from VDDD logic | stage one calibration input, tap sign and forced code |
+| CAL2, TNEG2, FORCE2, FH2, FL2 | in | VDDA, from VDDD logic | the same for stage two |
+| DITH | in | VDDA, from VDDD logic | raises every flash threshold by Vref/8 |
+| C1H, C1L to C6H, C6L | out | VDDA, to VDDD logic | sub-ADC decisions of each stage |
+| F1 to F7 | out | VDDA, to VDDD logic | flash thermometer code |
+| VDDA, VSSA | supply | | 1.7 to 1.9 V analog supply and ground |
+| VDDD | supply | | 1.7 to 1.9 V logic supply of `scrim_pipe_logic` |
 
 The logic (`rtl/scrim_pipe_logic.sv`) drives the calibration inputs and reads
 the decisions. It aligns the codes of one sample, which is complete four clock
 periods after stage one samples it, and runs the calibration when TEST is
-asserted, no earlier than 20 periods after reset.
+asserted, no earlier than 20 periods after reset. Both supplies are held at
+the same voltage, so the signals between the core and the logic need no level
+shifters.
 
 ## Calibration and correction
 
@@ -148,7 +158,10 @@ d_cosim (Icarus): the test mode with two samples a code and the weights taken
 from the sequencer's registers, then a 64-sample coherent sine of 7 cycles at
 -1 dBFS. It prints the corrected SNDR, the uncorrected SNDR, SFDR, ENOB, the
 four weights, each stage's output common mode when TEST starts, supply power
-and CPU time. Every figure in this README comes from the schematic, with
+and CPU time. `power_mw` is the power drawn from VDDA and the three references
+over the converted record. It leaves out VDDD, because the logic runs in
+Icarus through d_cosim and draws no current in the simulation, and the logic's
+share of the power budget is 0.5 mW. Every figure in this README comes from the schematic, with
 estimated wire loads. Nothing has been drawn or extracted yet.
 
 Open items, unmet rows and parts not built yet are listed in
