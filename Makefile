@@ -4,7 +4,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/scrim_pipe.toml
 CORNERS  := tt ss_cold ff_hot
 
-.PHONY: test tcltest signoff converter ripple rtl blocks cpu-periods lock clean
+.PHONY: test tcltest signoff converter ripple rtl blocks crossed cpu-periods lock clean
 
 # whole test: measurement code, then sign-off
 test: tcltest signoff
@@ -19,9 +19,12 @@ signoff:
 lock:
 	@if [ -d ../shared/lock ]; then rsync -rl --exclude pending ../shared/lock/ .; fi
 
-# converter at the typical corner, printing its SNDR
+# converter at the typical corner, printing its period count and then its SNDR
+RUNS := build/signoff/scrim_pipe.sim.converter/spec/converter/tt
 converter:
-	$(SIGNOFF) sim $(CONFIG) converter --corner tt
+	@$(SIGNOFF) sim $(CONFIG) converter --corner tt & pid=$$!; \
+	tail --pid=$$pid -n +1 -F $(RUNS)/command.log 2>/dev/null | grep --line-buffered '^period' & \
+	wait $$pid
 
 ripple:
 	$(SIGNOFF) sim $(CONFIG) supply_ripple --corner tt
@@ -35,6 +38,12 @@ blocks:
 	for bench in mdac1_settle mdac1_loop loops startup comp switch_ron bias clkgen flash; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# every block bench at the crossed corners, -40 and 85 C (outside CI)
+CROSSED_BENCHES := switch_ron bias clkgen comp flash mdac1_settle mdac1_loop loops startup
+crossed:
+	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) \
+	    --corner ss_hv,ff_lv,ss_rc_low,ff_rc_high --at temp=-40,85 --samples 0 -j 6 --out build/crossed
 
 # CPU time of a 10-period converter run at each corner
 cpu-periods:
