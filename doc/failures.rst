@@ -16,8 +16,8 @@ thresholds to VDDA/2, so the logic sees clean 0 and 1 levels.
 Stage one's weight misses by 0.87 LSB9 with a 0.1% stage-two gain error
 -----------------------------------------------------------------------
 
-The ``rtl`` bench case ``stage_two_gain`` sets stage two's residue gain to
-0.999. The sequencer returns W2 = 63.5 for a true 63.94 and W1 = 127.0 for a
+The ``rtl`` bench case ``stage_two_gain`` (every run since commit 680d221)
+sets stage two's residue gain to 0.999. The sequencer returns W2 = 63.5 for a true 63.94 and W1 = 127.0 for a
 true 127.87. Two dither positions resolve each back-end value to 0.5 LSB9, and
 stage one's calibration uses W2(+1) for one code and W2(-1) for the other, so
 stage two's error enters W1 twice. The case stays in the bench as a listed
@@ -28,7 +28,8 @@ code and keeps two positions.
 Converter run far over its CPU budget
 -------------------------------------
 
-The first three-period converter run at tt took 476 s of CPU, about 160 s a
+The first three-period converter run at tt (a design run before commit
+71fd194) took 476 s of CPU, about 160 s a
 period, which puts a whole run at over five hours. XSPICE had cut ``trtol`` to
 1 because the logic bridges are ``A`` devices, and the default sparse solver
 spent a third of the time factoring 10,391 equations. The converter deck now
@@ -39,7 +40,8 @@ Comparator decisions scattered near the trip point
 --------------------------------------------------
 
 At ngspice's default ``reltol`` of 1e-3 the comparator's decisions scattered
-over about 20 mV around its trip point and were not monotonic along a ramp.
+over about 20 mV around its trip point and were not monotonic along a ramp
+(design runs of the comparator bench before commit 6419645).
 The comparator and flash benches now set ``reltol`` to 1e-5 and 1e-4, which
 gave identical thresholds in a check at 20 mV steps. The converter keeps the
 default, where the scatter acts as a small noise on the sub-ADC decisions,
@@ -48,18 +50,19 @@ which the redundancy absorbs, and on the flash.
 Comparator offset too large
 ---------------------------
 
-With 2/0.3 um input devices the comparator's offset sigma was about 18.7 mV,
-which puts 3 sigma past 50 mV. The input devices are now 4/0.3 um, and sigma
-is about 9 mV over 20 samples at each corner.
+With 2/0.3 um input devices the comparator's offset sigma was about 18.7 mV
+(design runs before commit 6419645), which puts 3 sigma past 50 mV. The input
+devices became 4/0.3 um, and the sign-off run of commit a3a3bcc gave a worst
+mean plus 3 sigma of -30.8 mV over 20 samples.
 
 Outer flash thresholds 30% small
 --------------------------------
 
 Without local decoupling the outer flash thresholds came out about 30% small
-(-314 mV for -450 mV). The comparators' kickback reached the threshold pair
+(-314 mV for -450 mV, design runs before commit 6419645). The comparators' kickback reached the threshold pair
 through the DITH mux, while the signal pair was held by its 50 ohm source.
-Each mux output now has a 0.8 pF MIM, and the worst threshold error is
-10 mV at every corner. The remaining error is kickback on the shared signal
+Each mux output got a 0.8 pF MIM, and the worst threshold error was 10 mV
+at every corner in the sign-off run of commit a3a3bcc. The remaining error is kickback on the shared signal
 inputs.
 
 Clock phase skew and slow edges
@@ -67,12 +70,13 @@ Clock phase skew and slow edges
 
 The first clock driver used library inverters as pre-drivers and a 75 um
 output PMOS. The skew between a phase and its complement reached 81 ps at
-ff_hot and the ss_cold edge was 0.49 ns. Library inverters rise slower than
+ff_hot and the ss_cold edge was 0.49 ns (design runs before commit
+c90b9bc). Library inverters rise slower than
 they fall, and the complement path passed the gating NAND's edge straight
 through its transmission gate. Hand-sized pre-drivers with twice the PMOS, a
 cross-coupled inverter pair between the two paths, size-4 gating NANDs and a
-90 um output PMOS bring the skew to 23 to 65 ps and the ss_cold edge to
-0.41 ns. The stronger NANDs lengthened the early lead to 0.70 ns at ss_cold,
+90 um output PMOS brought the skew to 23 to 65 ps and the ss_cold edge to
+0.41 ns in the sign-off run of commit a3a3bcc. The stronger NANDs lengthened the early lead to 0.70 ns at ss_cold,
 so the late-tap buffer was made smaller and a second delay cell was added to
 the non-overlap gap.
 
@@ -81,7 +85,7 @@ Bias mirror tuned to the testbench
 
 The first bias block made its input devices 8.5% wider than a unit, to cancel
 the 0.85 uA that the 1 Mohm across the testbench's reference source adds to
-IREF. That tunes the block to one testbench. The mirror now has exact ratios,
+IREF (design runs before commit c90b9bc). That tunes the block to one testbench. The mirror now has exact ratios,
 and the bias and start-up benches judge each output against its ratio times
 the current that actually enters the IREF pin.
 
