@@ -31,11 +31,13 @@ module scrim_pipe_model #(
     real thr_l  [6] = '{-0.15, -0.15, -0.15, -0.15, -0.15, -0.15};
     real flash_thr [7];
     real residue [6];
+    logic dith_held;
 
     initial begin
         comp_h = '0;
         comp_l = '0;
         flash  = '0;
+        dith_held = 1'b0;
         for (int i = 0; i < 6; i++) residue[i] = 0.0;
         for (int i = 0; i < 7; i++) flash_thr[i] = (i - 3) * VREF / 4.0;
     end
@@ -59,11 +61,14 @@ module scrim_pipe_model #(
     endtask
 
     // odd stages and the flash decide at the end of the high phase
+    // The flash takes DITH on its strobe a period ahead, so it decides with
+    // the dither of the previous period.
     always @(negedge clk) begin
         real stage1_in;
         stage1_in = cal1 ? (tneg1 ? -VREF / 4.0 : VREF / 4.0) : vin;
         for (int i = 0; i < 7; i++)
-            flash[i] = (residue[5] > flash_thr[i] + (dith ? VREF / 8.0 : 0.0));
+            flash[i] = (residue[5] > flash_thr[i] + (dith_held ? VREF / 8.0 : 0.0));
+        dith_held = dith;
         convert(4, residue[3], 1'b0, 1'b0, 1'b0);
         convert(2, residue[1], 1'b0, 1'b0, 1'b0);
         convert(0, stage1_in, force1, force1_h, force1_l);

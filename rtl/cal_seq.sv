@@ -29,7 +29,8 @@ module cal_seq #(
 );
 
     // A setting issued on rising edge p is sample p, whose aligned word is
-    // read on edge p + 5. Its flash used the dither set on edge p + 3.
+    // read on edge p + 5. The flash retimes DITH on its strobe, so sample p
+    // was compared with the dither set on edge p + 2.
     localparam int LAT = 5;
     localparam int AVG = 1 << AVG_LOG2;
     localparam logic signed [15:0] W1_NOMINAL = 16'sd8192;   // 128 LSB9, 6 fraction bits
@@ -53,7 +54,7 @@ module cal_seq #(
     setting_t             current;
     setting_t             tags [LAT];
     setting_t             oldest, newest;
-    logic                 dith_prev;
+    logic                 dith_late, dith_prev;
     logic signed [23:0]   acc2 [4];
     logic signed [23:0]   acc1 [4];
     logic [AVG_LOG2:0]    stage2_pos [4];
@@ -123,11 +124,13 @@ module cal_seq #(
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             dith      <= 1'b0;
+            dith_late <= 1'b0;
             dith_prev <= 1'b0;
             for (int i = 0; i < LAT; i++) tags[i] <= '0;
         end else begin
             dith      <= (state == RUN || state == DRAIN) ? !dith : 1'b0;
-            dith_prev <= dith;
+            dith_late <= dith;
+            dith_prev <= dith_late;
             tags[0]   <= current;
             for (int i = 1; i < LAT; i++) tags[i] <= tags[i - 1];
         end
