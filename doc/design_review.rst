@@ -2,10 +2,17 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand or behavioural
-arithmetic. A second set of cases was read against the plan and the
-specification later. This table keeps each case that held, what was done about
-it and the test or run that covers it. A case marked *open* is on
+arithmetic (cases 1 to 9). The first transistor cut was then read netlist by
+netlist and its plan changes read once more (cases 10 to 21), and the changed
+comparator, flash strobe and simulation settings were given to a fresh reader
+with the specification and the plan, who worked cases through them by hand
+(cases R1 to R4). Cases P1 to P4 were found by the project's own benches
+during the first cut. Each table keeps every case that held, what was done
+about it and the test or run that covers it. A case marked *open* is on
 ``signoff/pending``.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +34,7 @@ it and the test or run that covers it. A case marked *open* is on
        sequencer adds the known half LSB9 back. Stage one's back end keeps stage
        two's weight fractions. With two samples a code the resolution is
        0.5 LSB9, and stage two's error enters stage one's weight twice (see
-       case 10).
+       case P1).
      - ``rtl`` bench cases ``ideal``, ``stage_two_gain`` and
        ``gain_and_mismatch``; ``correct.test`` case ``calibration-1``; the
        converter prints the four weights (``sndr_typ``).
@@ -81,14 +88,27 @@ it and the test or run that covers it. A case marked *open* is on
    * - 8
      - ``round(code9/2)`` of a clipped 511 gives 256, so there are 257 codes.
      - moderate
-     - 8-bit code = floor((value + 0.5)/2), clipped to 0..255 (see case 11).
+     - 8-bit code = floor((value + 0.5)/2), clipped to 0..255 (see case P2).
      - ``correct.test`` cases ``code8-1`` to ``code8-3``.
    * - 9
      - The SNDR budget was written in uV squared, a factor of 10^6 off.
      - moderate
      - Budget restated in mV squared.
      - The thermal share against ``.noise`` is a model item (open).
-   * - 10
+
+Found by the project's benches
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - P1
      - Two dither levels cannot recover the weights to 0.25 LSB, even with 64
        samples. With a 0.1% stage-two gain error W2 reads 63.5 for 63.94 and
        W1 reads 127.0 for 127.87.
@@ -98,14 +118,14 @@ it and the test or run that covers it. A case marked *open* is on
        run keeps two positions, because it takes two samples a code.
      - ``rtl`` case ``stage_two_gain``, a listed miss; ``cal_recovery``
        (open).
-   * - 11
+   * - P2
      - With floor(value/2) a weight error of 0.02 LSB9 moves every transition
        of one segment by half an LSB.
      - moderate
      - floor((value + 0.5)/2), clipped to 0..255, in the correction script.
        Nominal codes are unchanged.
      - ``correct.test`` case ``code8-3``.
-   * - 12
+   * - P3
      - The start-up figure passes when the bias never starts or a CMFB locks at
        a rail, because the final value is then the rail.
      - moderate
@@ -114,7 +134,7 @@ it and the test or run that covers it. A case marked *open* is on
      - ``startup`` rows ``startup_cm`` and ``startup_bias``. The bias row
        holds everywhere. ``startup_cm`` and the locked ``startup`` row are
        open at four of nine points (see ``doc/failures.rst``).
-   * - 13
+   * - P4
      - A stage's forced code and calibration input changing on the clock edge
        that ends its sampling race the top-plate switch.
      - serious
@@ -142,6 +162,6 @@ table, each for the reason given.
 * The calibration tap sign is chosen in ``stage_cal`` by four LVT gates on
   T6 and T10 under TNEG, so ``mdac1`` sees one tap pair.
 * Stage two's calibration settings change on the falling clock edge, and
-  each calibrated stage latches its forced code while it samples (finding 13).
+  each calibrated stage latches its forced code while it samples (case P4).
 * VCMI is VDDA/4 from a res_high_po divider, buffered by a two-stage
   amplifier and decoupled by 7.2 pF of MIM.
