@@ -3,7 +3,7 @@ flash thresholds and bubbles over full scale
 .include $ROOT/spice/flash.spice
 
 .param supply={vdd}
-.param period=100n
+.param period=20n
 .param cycles=240
 .param tramp={cycles*period}
 .param dith=0
@@ -23,19 +23,21 @@ VRP refp_s 0 1.2
 RRP refp_s refp 20
 VRN refn_s 0 0.6
 RRN refn_s refn 20
+VCM vcm_s 0 0.9
+RCM vcm_s vcm 20
 
 * ladder
 XL refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 
-* clock, rising at 50 ns
-VCK clk_s 0 PULSE(0 {supply} 50n 1n 1n 49n {period})
-RCK clk_s clk 50
+* flash strobe, rising half a period in
+* It stands in for FS from the clock generator at a shortened period. The
+* comparators track while it is low and decide at its rise.
+VCK fs_s 0 PULSE(0 {supply} {period/2} 1n 1n {period/2-1n} {period})
+RCK fs_s fs 50
 
 * dither select, static for the run
 VDH dith_s 0 {dith*supply}
 RDH dith_s dith 50
-VDB dithb_s 0 {(1-dith)*supply}
-RDB dithb_s dithb 50
 
 * differential ramp from -0.6 to +0.6 V
 VIP inp_s 0 PWL(0 0.6 {tramp} 1.2)
@@ -43,7 +45,7 @@ RIP inp_s inp 50
 VIN inn_s 0 PWL(0 1.2 {tramp} 0.6)
 RIN inn_s inn 50
 
-XDUT inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 clk dith dithb
+XDUT inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vcm fs dith
 + f1 f2 f3 f4 f5 f6 f7 vdda 0 flash
 
 * encoder load
@@ -59,7 +61,8 @@ XL7 f7 0 0 vddl vddl f7_b sky130_fd_sc_hd__inv_1
 save v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7)
 let vmid = 0.5*@vdd[dc]
 let cycles = 240
-let span = cycles*100n
+let period = 20n
+let span = cycles*period
 let step = 1.2/cycles
 let worst = 0
 let worst_comp = 0
@@ -71,7 +74,7 @@ while d < 2
   alterparam dith=$&d
   reset
   echo "ramp run with DITH = $&d: $&cycles decisions from -600 to +600 mV"
-  let stop = span + 60n
+  let stop = span + 3*period
   tran 1n $&stop
 
   * find each trip point
@@ -79,12 +82,14 @@ while d < 2
   let i = 1
   while i < 8
     let ttrip = 0
-    meas tran ttrip when v(f$&i)=vmid rise=1 from=60n
-    if ttrip < 60n
+    let from = 1.5*period + 0.5n
+    meas tran ttrip when v(f$&i)=vmid rise=1 from=$&from
+    if ttrip < from
       echo "error: F$&i never rose with DITH = $&d"
       let failed = 1
     else
-      let tedge = 50.5n + floor((ttrip - 50.5n)/100n)*100n
+      let first = period/2 + 0.5n
+      let tedge = first + floor((ttrip - first)/period)*period
       let threshold = -0.6 + 1.2*tedge/span - step/2
       let ideal = 0.15*(i - 4) + 0.075*d
       let error_mv = 1000*(threshold - ideal)
@@ -100,7 +105,7 @@ while d < 2
   end
 
   * count words that are not thermometer code
-  * Sample each output 1 ns before the clock falls, when the decision is held.
+  * Sample each output 1 ns before the strobe falls, when the decision is held.
   linearize v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7)
   let bad = (v(f2) gt vmid) and (v(f1) lt vmid)
   let bad = bad or ((v(f3) gt vmid) and (v(f2) lt vmid))
@@ -108,9 +113,9 @@ while d < 2
   let bad = bad or ((v(f5) gt vmid) and (v(f4) lt vmid))
   let bad = bad or ((v(f6) gt vmid) and (v(f5) lt vmid))
   let bad = bad or ((v(f7) gt vmid) and (v(f6) lt vmid))
-  let k = 0
+  let k = 1
   while k < cycles
-    let n = 99 + 100*k
+    let n = 19 + 20*k
     if bad[n] > 0
       let bubbles = bubbles + 1
       let tn = 1e9*time[n]

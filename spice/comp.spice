@@ -1,17 +1,59 @@
-* StrongARM comparator
-.subckt comp INP INN REFP REFN CLK OUTP OUTN RDY VDDA VSSA
+* Capacitor-input StrongARM comparator
+.subckt comp INP INN REFP REFN VCM CLK OUTP OUTN RDY VDDA VSSA
+
+* switch timing
+* The input sides stay on INP and INN until the delayed clock rises, which
+* covers the decision at every corner. The latch sides stay on VCM for one
+* more delay cell after the clock falls, so the reset kick of the latch has
+* died away when they open. Each transfer breaks before it makes.
+XTD1 CLK VSSA VSSA VDDA VDDA late1 sky130_fd_sc_hd__dlygate4sd3_1
+XTD2 late1 VSSA VSSA VDDA VDDA late2 sky130_fd_sc_hd__dlygate4sd3_1
+XTD3 late2 VSSA VSSA VDDA VDDA late sky130_fd_sc_hd__dlygate4sd3_1
+XTD4 late VSSA VSSA VDDA VDDA late4 sky130_fd_sc_hd__dlygate4sd3_1
+XTH late4 VSSA VSSA VDDA VDDA hold sky130_fd_sc_hd__buf_1
+XTR1 hold VSSA VSSA VDDA VDDA refb sky130_fd_sc_hd__inv_1
+XTR2 refb VSSA VSSA VDDA VDDA ref sky130_fd_sc_hd__inv_1
+XTT late ref VSSA VSSA VDDA VDDA track sky130_fd_sc_hd__nor2_1
+XTTB track VSSA VSSA VDDA VDDA trackb sky130_fd_sc_hd__inv_1
+
+* input capacitors
+* 50 fF keeps the load on the driving stage small. The bottom plate faces the
+* input side, where its parasitic is driven.
+XCP gp bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCN gn bn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Cbpp bp VSSA 1f
+Cbpn bn VSSA 1f
+
+* input side to the signal
+* The latch kicks its gates at every decision, and the kick decays through
+* these gates. They are wide, so the decay is quick against the decision and
+* does not depend on the signal level.
+XSIP INP track bp VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSIPP INP trackb bp VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSIN INN track bn VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSINP INN trackb bn VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input side to the threshold
+XSRP REFP ref bp VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSRPP REFP refb bp VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRN REFN ref bn VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSRNP REFN refb bn VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* latch side to VCM
+* At 1 um the gates settle within a delay cell of the reset kick, so no
+* trace of the last decision is left on them.
+XSLP VCM hold gp VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLN VCM hold gn VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwgp gp VSSA 1f
+Cwgn gn VSSA 1f
 
 * tail switch
 XMT tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* signal and threshold pairs
-* Side A adds INP and REFN, side B adds INN and REFP, so side A wins when
-* (INP-INN) > (REFP-REFN). At W = 4 the offset sigma is about 9 mV. Larger
-* devices would add kickback on the shared ladder taps.
-XM1 da INP tail VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 db INN tail VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM3 da REFN tail VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 db REFP tail VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair
+* LVT devices at VCM keep the pair well on at ss_cold.
+XM1 da gp tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 db gn tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled latch
 XM5 xa xb da VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
