@@ -25,9 +25,6 @@ Cbpp bp VSSA 1f
 Cbpn bn VSSA 1f
 
 * input side to the signal
-* The latch kicks its gates at every decision, and the kick decays through
-* these gates. They are wide, so the decay is quick against the decision and
-* does not depend on the signal level.
 XSIP INP track bp VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSIPP INP trackb bp VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSIN INN track bn VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -39,21 +36,32 @@ XSRPP REFP refb bp VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 XSRN REFN ref bn VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XSRNP REFN refb bn VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* latch side to VCM
-* At 1 um the gates settle within a delay cell of the reset kick, so no
-* trace of the last decision is left on them.
+* gate side to VCM
 XSLP VCM hold gp VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSLN VCM hold gn VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwgp gp VSSA 1f
 Cwgn gn VSSA 1f
 
+* preamplifier
+* Keep the latch's input pair off the floating gates. Its kick at a decision
+* would decay through the input switches, whose resistance differs between
+* the two thresholds and moves with the input common mode, so the trip point
+* followed the common mode. Behind the preamplifier both sides see the same
+* impedance at the trip point. The tail, biased from VCM at l = 16, draws
+* about 0.17 uA at tt.
+XPT ptail VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP1 pa gp ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 pb gn ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3 pa pa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4 pb pb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * tail switch
 XMT tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-* LVT devices at VCM keep the pair well on at ss_cold.
-XM1 da gp tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 db gn tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The preamplifier inverts, so each side takes the other side's output.
+XM1 da pb tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 db pa tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled latch
 XM5 xa xb da VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
