@@ -3,14 +3,14 @@
 
 * switch timing
 * The input sides stay on INP and INN until the delayed clock rises, which
-* covers the decision at every corner. The latch sides stay on VCM for one
-* more delay cell after the clock falls, so the reset kick of the latch has
-* died away when they open. Each transfer breaks before it makes.
-XTD1 CLK VSSA VSSA VDDA VDDA late1 sky130_fd_sc_hd__dlygate4sd3_1
-XTD2 late1 VSSA VSSA VDDA VDDA late2 sky130_fd_sc_hd__dlygate4sd3_1
-XTD3 late2 VSSA VSSA VDDA VDDA late sky130_fd_sc_hd__dlygate4sd3_1
-XTD4 late VSSA VSSA VDDA VDDA late4 sky130_fd_sc_hd__dlygate4sd3_1
-XTH late4 VSSA VSSA VDDA VDDA hold sky130_fd_sc_hd__buf_1
+* covers the decision at every corner. Each transfer breaks before it makes.
+* Two long-channel inverters give the delay (2.2 to 2.9 ns over corners) with
+* four devices, where delay cells took 32.
+XTDN1 lateb CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTDP1 lateb CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XTDN2 late lateb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTDP2 late lateb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XTH late VSSA VSSA VDDA VDDA hold sky130_fd_sc_hd__buf_1
 XTR1 hold VSSA VSSA VDDA VDDA refb sky130_fd_sc_hd__inv_1
 XTR2 refb VSSA VSSA VDDA VDDA ref sky130_fd_sc_hd__inv_1
 XTT late ref VSSA VSSA VDDA VDDA track sky130_fd_sc_hd__nor2_1
