@@ -48,12 +48,14 @@ Cwgn gn VSSA 1f
 * the two thresholds and moves with the input common mode, so the trip point
 * followed the common mode. Behind the preamplifier both sides see the same
 * impedance at the trip point. The tail, biased from VCM at l = 16, draws
-* about 0.17 uA at tt.
+* about 0.17 uA at tt. The 4/1 pair and the 1/2 loads hold the offset sigma
+* near 5 mV, and the loads' gate drive keeps the outputs low enough at ff_hot
+* for the latch pair to keep its gain.
 XPT ptail VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP1 pa gp ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 pb gn ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP3 pa pa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP4 pb pb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 pa gp ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2 pb gn ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP3 pa pa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4 pb pb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail switch
 XMT tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
