@@ -1,17 +1,69 @@
-* StrongARM comparator
-.subckt comp INP INN REFP REFN CLK OUTP OUTN RDY VDDA VSSA
+* Capacitor-input StrongARM comparator
+.subckt comp INP INN REFP REFN VCM CLK OUTP OUTN RDY VDDA VSSA
+
+* switch timing
+* The input sides stay on INP and INN until the delayed clock rises, which
+* covers the decision at every corner. Each transfer breaks before it makes.
+* Two long-channel inverters give the delay (2.2 to 2.9 ns over corners) with
+* four devices, where delay cells took 32.
+XTDN1 lateb CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTDP1 lateb CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XTDN2 late lateb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTDP2 late lateb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XTH late VSSA VSSA VDDA VDDA hold sky130_fd_sc_hd__buf_1
+XTR1 hold VSSA VSSA VDDA VDDA refb sky130_fd_sc_hd__inv_1
+XTR2 refb VSSA VSSA VDDA VDDA ref sky130_fd_sc_hd__inv_1
+XTT late ref VSSA VSSA VDDA VDDA track sky130_fd_sc_hd__nor2_1
+XTTB track VSSA VSSA VDDA VDDA trackb sky130_fd_sc_hd__inv_1
+
+* input capacitors
+* 50 fF keeps the load on the driving stage small. The bottom plate faces the
+* input side, where its parasitic is driven.
+XCP gp bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCN gn bn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Cbpp bp VSSA 1f
+Cbpn bn VSSA 1f
+
+* input side to the signal
+XSIP INP track bp VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSIPP INP trackb bp VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSIN INN track bn VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSINP INN trackb bn VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input side to the threshold
+XSRP REFP ref bp VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSRPP REFP refb bp VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRN REFN ref bn VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSRNP REFN refb bn VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate side to VCM
+XSLP VCM hold gp VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLN VCM hold gn VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwgp gp VSSA 1f
+Cwgn gn VSSA 1f
+
+* preamplifier
+* Keep the latch's input pair off the floating gates. Its kick at a decision
+* would decay through the input switches, whose resistance differs between
+* the two thresholds and moves with the input common mode, so the trip point
+* followed the common mode. Behind the preamplifier both sides see the same
+* impedance at the trip point. The tail, biased from VCM at l = 16, draws
+* about 0.17 uA at tt. The 4/1 pair and the 1/2 loads hold the offset sigma
+* near 5 mV, and the loads' gate drive keeps the outputs low enough at ff_hot
+* for the latch pair to keep its gain.
+XPT ptail VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP1 pa gp ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2 pb gn ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP3 pa pa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4 pb pb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail switch
 XMT tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* signal and threshold pairs
-* Side A adds INP and REFN, side B adds INN and REFP, so side A wins when
-* (INP-INN) > (REFP-REFN). At W = 4 the offset sigma is about 9 mV. Larger
-* devices would add kickback on the shared ladder taps.
-XM1 da INP tail VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 db INN tail VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM3 da REFN tail VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 db REFP tail VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair
+* The preamplifier inverts, so each side takes the other side's output.
+XM1 da pb tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 db pa tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled latch
 XM5 xa xb da VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
