@@ -165,3 +165,159 @@ table, each for the reason given.
   each calibrated stage latches its forced code while it samples (case P4).
 * VCMI is VDDA/4 from a res_high_po divider, buffered by a two-stage
   amplifier and decoupled by 7.2 pF of MIM.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 10
+     - A StrongARM side that sums a signal device and a threshold device has
+       an exact threshold only when the input common mode equals the
+       ladder's. With stage outputs 25 to 56 mV low at ss_cold the flash
+       stretched by 20 to 35%, and its kickback reached stage six unbalanced.
+     - serious
+     - The comparator forms Vin - Vth on two 50 fF MIM capacitors. The gate
+       sides are reset to VCM while the input sides sit on the thresholds,
+       then the input sides track the signal. A preamplifier (one LVT pair at
+       a fixed bias) sits behind the capacitors, so the latch's kick never
+       reaches the gates or the driving stage.
+     - ``comp`` bench at VCM - 50 mV, VCM and VCM + 50 mV at every corner
+       (project row ``comp_cm_shift``); ``flash`` bench; ``sndr_typ``,
+       ``sndr_corners``.
+   * - 11
+     - With the switched-capacitor CMFB any error of CMREF passes one for one
+       to the output common mode, and unequal charge from the PMOS and NMOS
+       reference switches moved it in 5 to 16 mV steps.
+     - serious
+     - CMREF comes from a replica of a whole OTA half circuit. The NMOS
+       reference switches have the PMOS switches' gate area.
+     - ``startup`` and ``startup_cm`` at every corner and at -40, 27 and
+       85 C, from a record whose settling instant is not in its last ten
+       periods; ``loops`` prints each stage's common-mode offset.
+   * - 12
+     - The flash strobed on PH1E and decided while stage six's feedback and
+       DAC switches were already being released on PH1.
+     - serious
+     - ``clkgen`` makes the flash strobe FS from its non-overlap latch, three
+       delay cells ahead of PH1E, so FS rises 1.3 to 1.4 ns before PH1 falls.
+     - ``clkgen`` row ``clk_flash_lead`` (at least 1 ns) at every corner;
+       converter.
+   * - 13
+     - VCMI was VDDA/4, so 50 mV of supply ripple left about 9 mV on the
+       summing nodes, and the MDAC benches used an ideal VCMI.
+     - serious
+     - VCMI is 0.75 VREFN from a res_high_po divider on the reference,
+       buffered by a 60 uA output stage. Every block bench takes VCMI, the
+       bias currents and the taps from the real ``bias`` and ``ladder``.
+     - ``bias`` row ``bias_vcmi_ripple``; ``sndr_ripple``.
+   * - 14
+     - The flash has no redundancy but was judged only nominally.
+     - serious
+     - The flash comparators are the same cell as the sub-ADC comparators,
+       whose threshold sits on capacitors, so each one's error under
+       mismatch is that cell's input-referred offset.
+     - ``comp`` row ``comp_offset`` (20 samples at every corner) and the
+       flash bench (nominal). A run of all seven comparators with mismatch
+       inside the flash is open (see ``signoff/pending``).
+   * - 15
+     - A whole sign-off run cost about 338 CPU-min, about 170 min on a
+       2-core machine.
+     - serious
+     - See case 17.
+     - Each bench's CPU and the whole run's CPU in the README.
+   * - 16
+     - The logic testbench checked only the weights, ``make rtl`` could run a
+       stale image, and no spectrum test had a DC offset.
+     - moderate
+     - The ``rtl`` bench adds a conversion case (48 random inputs, every
+       stage code, the flash code and the raw value checked at the
+       four-period latency) and a bubble case. ``benches/rtl.tcl`` deletes
+       its image before compiling and fails on any non-zero exit. Listed
+       misses name the weight that fails. ``spectrum.test`` has case
+       ``dc-1``.
+     - ``rtl_bench``; ``tclsh tests/all.tcl``.
+   * - 17
+     - At 21 s a period over at least 112 periods the converter costs 39
+       CPU-min against 20.
+     - serious
+     - ``.option acct`` showed 282 time points a period, 200 of them forced
+       by the 0.5 ns cap that the print step sets. The step cap is now 2 ns,
+       device bypass is on, the calibration drains the pipeline once for
+       both stages, and the run is 112 periods.
+     - ``make cpu-periods``; the converter prints ``cpu_min``.
+   * - 18
+     - A preamplifier that subtracts the threshold with a second pair repeats
+       case 10.
+     - serious
+     - The threshold is subtracted on the capacitors. The preamplifier has
+       one pair, whose gates always sit near VCM at the trip point.
+     - As case 10.
+   * - 19
+     - Four dither positions need a two-bit DITH and VREFP in the flash mux.
+     - moderate
+     - Not built. The transistor run keeps two positions at two samples a
+       code.
+     - Open, with the model (``signoff/pending``).
+   * - 20
+     - ``bias`` had no reference input and ``clkgen`` no flash strobe.
+     - moderate
+     - VREFN into ``bias``; FS and FSB out of ``clkgen``.
+     - ``bias`` and ``clkgen`` benches.
+   * - 21
+     - No bench showed the VCMI buffer's loop.
+     - moderate
+     - The output stage is sized for the loop's bandwidth.
+     - ``loops`` row ``vcmi_pm`` at every corner and temperature.
+
+Review of the changed comparator and flash strobe
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - R1
+     - A standard-threshold input pair at ss, 1.7 V, -40 C keeps about 70 mV
+       of overdrive on floating gates at VCM, which would stretch the
+       decision past the flash strobe's lead.
+     - serious
+     - LVT devices in the preamplifier and the latch pair.
+     - ``comp`` rows ``comp_delay`` (0.79 ns worst, ss_cold) and
+       ``comp_ready``.
+   * - R2
+     - Without isolation behind the capacitors, far comparators' kicks pass
+       to stage six's output (about 0.29 pF) and stretch the outer flash
+       thresholds by 14 to 49 mV.
+     - moderate
+     - The preamplifier isolates the gates and the driving stage from the
+       latch.
+     - ``flash`` bench with a source like stage six's output.
+   * - R3
+     - FS's fall, where the thresholds are frozen, comes about 2 ns after the
+       clock edge that moves DITH, and the 0.8 pF mux capacitors would not
+       settle in that time.
+     - moderate
+     - The mux capacitors are gone, and the flash retimes DITH on FS's rise.
+       The sequencer corrects each sample by the dither set one edge
+       earlier, and the model follows.
+     - ``rtl`` bench; converter weights.
+   * - R4
+     - The CPU gain of a larger time step was not shown.
+     - moderate
+     - Measured with ``.option acct`` on three-period runs before the
+       change: 4,435 Newton iterations at the 0.5 ns cap, 3,312 at 2 ns and
+       3,221 at 5 ns.
+     - ``make cpu-periods``.
