@@ -149,13 +149,17 @@ Changes to the plan
 The blocks keep the plan's structure. These interfaces differ from its block
 table, each for the reason given.
 
-* ``comp`` has a seventh signal port, RDY, high once the StrongARM has
-  resolved in the current evaluate phase. The stage closes its reference
-  switches on PHA and both comparators' RDY, which is the plan's rule that the
-  DAC switches close only after both comparators have resolved.
-* ``ota`` makes CMREF itself, from a quarter-size replica of its common-mode
-  control devices, so CMREF tracks the OTA over corners. ``mdac1`` and
-  ``mdac_be`` therefore have no CMREF port.
+* ``comp`` has two more ports than the plan's first list: RDY, high once the
+  latch has resolved, and VCM, the fixed bias of the gate sides of its input
+  capacitors. The stage closes its reference switches on PHA and both
+  comparators' RDY, which is the plan's rule that the DAC switches close only
+  after both comparators have resolved. The comparator's switch timing is
+  made inside the cell from CLK by two long-channel inverters (cases R1 to
+  R4 were worked on this change).
+* ``flash`` takes VCM and a single DITH, which it retimes on FS.
+* ``ota`` makes CMREF itself, from a replica of one OTA half circuit, so
+  CMREF tracks the OTA over corners. ``mdac1`` and ``mdac_be`` therefore have
+  no CMREF port.
 * ``mdac1`` and ``mdac_be`` take the decision as DH, DL and DEN (thermometer
   bits and enable) in place of DP and DN, and ``mdac1`` takes CALB beside CAL.
   The switch drives are decoded inside the MDAC.
@@ -163,8 +167,6 @@ table, each for the reason given.
   T6 and T10 under TNEG, so ``mdac1`` sees one tap pair.
 * Stage two's calibration settings change on the falling clock edge, and
   each calibrated stage latches its forced code while it samples (case P4).
-* VCMI is VDDA/4 from a res_high_po divider, buffered by a two-stage
-  amplifier and decoupled by 7.2 pF of MIM.
 
 Review of the first cut
 -----------------------
