@@ -29,6 +29,18 @@ XL refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 VCK clk_s 0 PULSE(0 {supply} {period/2} 1n 1n {period/2-1n} {period})
 RCK clk_s clk 50
 
+* track and hold phases, as a stage's PHS and PHA
+* TRK falls half a nanosecond after the strobe and HLD follows a 1.4 ns gap,
+* as the clock generator gives them.
+VTK trk_s 0 PULSE({supply} 0 {period/2+0.5n} 0.3n 0.3n {period/2-0.8n} {period})
+RTK trk_s trk 50
+VTKB trkb_s 0 PULSE(0 {supply} {period/2+0.5n} 0.3n 0.3n {period/2-0.8n} {period})
+RTKB trkb_s trkb 50
+VHD hld_s 0 PULSE(0 {supply} {period/2+1.9n} 0.3n 0.3n {period/2-3.6n} {period})
+RHD hld_s hld 50
+VHDB hldb_s 0 PULSE({supply} 0 {period/2+1.9n} 0.3n 0.3n {period/2-3.6n} {period})
+RHDB hldb_s hldb 50
+
 * search the trip point
 * Decision k is taken at the clock rise (k + 0.5) periods in. While the clock
 * is high after it, a window moves the differential input x by size(k) toward
@@ -61,7 +73,7 @@ BIN in 0 V = v(cm) - 0.5*({xstart} + v(x) + v(step))
 RIN in inn 50
 
 * comparator at (T10, T6)
-XDUT inp inn t10 t6 vcm clk outp outn rdy vdda 0 comp
+XDUT inp inn t10 t6 vcm clk trk trkb hld hldb outp outn rdy vdda 0 comp
 
 * stage logic load
 XLP outp 0 0 vddl vddl outp_b sky130_fd_sc_hd__inv_1

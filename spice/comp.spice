@@ -1,20 +1,12 @@
 * Capacitor-input StrongARM comparator
-.subckt comp INP INN REFP REFN VCM CLK OUTP OUTN RDY VDDA VSSA
+.subckt comp INP INN REFP REFN VCM CLK TRK TRKB HLD HLDB OUTP OUTN RDY VDDA VSSA
 
 * switch timing
-* The input sides stay on INP and INN until the delayed clock rises, which
-* covers the decision at every corner. Each transfer breaks before it makes.
-* Two long-channel inverters give the delay (2.2 to 2.9 ns over corners) with
-* four devices, where delay cells took 32.
-XTDN1 lateb CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTDP1 lateb CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.42 ps=2.42
-XTDN2 late lateb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTDP2 late lateb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.42 ps=2.42
-XTH late VSSA VSSA VDDA VDDA hold sky130_fd_sc_hd__buf_1
-XTR1 hold VSSA VSSA VDDA VDDA refb sky130_fd_sc_hd__inv_1
-XTR2 refb VSSA VSSA VDDA VDDA ref sky130_fd_sc_hd__inv_1
-XTT late ref VSSA VSSA VDDA VDDA track sky130_fd_sc_hd__nor2_1
-XTTB track VSSA VSSA VDDA VDDA trackb sky130_fd_sc_hd__inv_1
+* The input sides follow INP and INN while TRK is high and sit on the
+* thresholds, with the gates on VCM, while HLD is high. The caller gives its
+* own sampling and amplify phases, which never overlap, so every transfer
+* breaks before it makes and the comparator adds no switching events of its
+* own. TRK falls half a nanosecond after the strobe.
 
 * input capacitors
 * 50 fF keeps the load on the driving stage small. The bottom plate faces the
@@ -25,20 +17,20 @@ Cbpp bp VSSA 1f
 Cbpn bn VSSA 1f
 
 * input side to the signal
-XSIP INP track bp VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSIPP INP trackb bp VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSIN INN track bn VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINP INN trackb bn VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSIP INP TRK bp VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSIPP INP TRKB bp VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSIN INN TRK bn VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSINP INN TRKB bn VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input side to the threshold
-XSRP REFP ref bp VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XSRPP REFP refb bp VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN REFN ref bn VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XSRNP REFN refb bn VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRP REFP HLD bp VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSRPP REFP HLDB bp VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRN REFN HLD bn VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSRNP REFN HLDB bn VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate side to VCM
-XSLP VCM hold gp VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSLN VCM hold gn VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLP VCM HLD gp VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLN VCM HLD gn VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwgp gp VSSA 1f
 Cwgn gn VSSA 1f
 

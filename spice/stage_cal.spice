@@ -4,8 +4,8 @@
 + PHS PHSB PHSE PHSEB PHA PHAB OUTP OUTN CH CL IBIAS VDDA VSSA wload=1
 
 * sub-ADC at +-Vref/4, strobed as the sampling capacitors open
-XCH INP INN T10 T6 VCM PHSEB CH CHB RDYH VDDA VSSA comp
-XCL INP INN T6 T10 VCM PHSEB CL CLB RDYL VDDA VSSA comp
+XCH INP INN T10 T6 VCM PHSEB PHS PHSB PHA PHAB CH CHB RDYH VDDA VSSA comp
+XCL INP INN T6 T10 VCM PHSEB PHS PHSB PHA PHAB CL CLB RDYL VDDA VSSA comp
 
 * tap sign for the calibration input
 XTNB TNEG VSSA VSSA VDDA VDDA TNEGB sky130_fd_sc_hd__inv_1
