@@ -1,405 +1,307 @@
-loop gains of stages two, three and six
+loop gains of stages two, three and six and of the VCMI buffer
 
 .option klu
-VDD vdda 0 {vdd}
+.include $ROOT/benches/references.inc
+.include $ROOT/benches/loop_harness.inc
 
-* static control levels through 50 ohm
-VHI hi_src 0 {vdd}
-RHI hi_src hi 50
+* supply and static control levels
+VDD vdd_source 0 {vdd}
+RVDD vdd_source vdda 0.5
+VHI hi_source 0 {vdd}
+RHI hi_source hi 50
 RLO lo 0 50
 
-* ladder taps for the comparator thresholds
-VT1 t1 0 0.6375
-VT3 t3 0 0.7125
-VT5 t5 0 0.7875
-VT6 t6 0 0.8250
-VT7 t7 0 0.8625
-VT9 t9 0 0.9375
-VT10 t10 0 0.9750
-VT11 t11 0 1.0125
-VT13 t13 0 1.0875
-VT15 t15 0 1.1625
-
-* The summing nodes and CMC float while the stage amplifies. Each gets its DC through a
-* 1 TH choke from a bench source standing for the charge that the switched circuit leaves
-* there, and the chokes are open at every analysed frequency. The summing-node sources hold
-* the differential output near VTARGET with a loop gain of about 50, which keeps the operating
-* point solvable in one Newton pass.
-* Loop gain T = Z12 (Z12 - Z21) / (Z11 Z22 - Z12^2) from test currents at the summing node (1)
-* and the output (2), which is the return ratio of the amplifier's forward transconductance.
+* Loop gain T = Z12 (Z12 - Z21) / (Z11 Z22 - Z12^2) from test currents at the control node (1)
+* and the output (2), which is the return ratio of the forward transconductance. For an MDAC
+* the nodes are the summing nodes and outputs, for the VCMI buffer the shunt's gate and VCMI.
+* Copy a of each stage takes the test current at node 1, copy b at node 2.
+* A margin is taken modulo a whole turn, because the DC chokes leave a resonance near
+* 100 Hz that can wind the unwrapped phase by 360 degrees.
 VTARGET target 0 0
 
-* stage 2: copy a takes the test current at the summing nodes and CMC, copy b at the outputs
-VREFP2a refp2a_src 0 1.2
-RREFP2a refp2a_src refp2a 20
-VREFN2a refn2a_src 0 0.6
-RREFN2a refn2a_src refn2a 20
-VVCM2a vcm2a_src 0 0.9
-RVCM2a vcm2a_src vcm2a 20
-VVCMI2a vcmi2a_src 0 0.45
-RVCMI2a vcmi2a_src vcmi2a 20
-XCVCMI2a vcmi2a 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* stage 2, copy a
+XREF2a refp2a refn2a vcm2a vcmi2a ib2a_1 ib2a_2 ib2a_3 ib2a_4 ib2a_5 ib2a_6
++ t2a_1 t2a_2 t2a_3 t2a_4 t2a_5 t2a_6 t2a_7 t2a_8 t2a_9 t2a_10 t2a_11 t2a_12 t2a_13 t2a_14 t2a_15 vdda 0 bench_references
 RINP2a inp2a vcm2a 50
 RINN2a inn2a vcm2a 50
-IDUT2a ibdut2a 0 20u
 Xdut2a inp2a inn2a vcm2a vcm2a lo hi refp2a refn2a vcm2a vcmi2a lo hi hi
-+ lo hi lo hi hi lo out2ap out2an ibdut2a vdda 0 mdac1 wload=1
-INEXT2a ibnext2a 0 10u
++ lo hi lo hi hi lo out2ap out2an ib2a_1 vdda 0 mdac1 wload=1
 Xnext2a out2ap out2an refp2a refn2a vcm2a vcmi2a lo lo lo
-+ hi lo hi lo lo hi o2ap o2an ibnext2a vdda 0 mdac_be
-XCH2a out2ap out2an t10 t6 lo ch2a chb2a chr2a vdda 0 comp
-XCL2a out2ap out2an t6 t10 lo cl2a clb2a clr2a vdda 0 comp
-ECMCN2a cmcn2a 0 vol='v(xnext2a.cmref)+(v(o2ap)+v(o2an))/2-v(vcm2a)'
-LCMCN2a cmcn2a xnext2a.cmc 1e12
-ESP2a sp2a 0 vol='0.45+(v(out2ap)-v(out2an)-v(target))/40'
-ESN2a sn2a 0 vol='0.45-(v(out2ap)-v(out2an)-v(target))/40'
-LSP2a sp2a xdut2a.sump 1e12
-LSN2a sn2a xdut2a.sumn 1e12
-ECMC2a cmc2a 0 vol='v(xdut2a.cmref)+(v(out2ap)+v(out2an))/2-v(vcm2a)'
-LCMC2a cmc2a xdut2a.cmc 1e12
-.nodeset v(xdut2a.sump)=0.45 v(xdut2a.sumn)=0.45 v(xdut2a.cmc)=0.72 v(out2ap)=0.9 v(out2an)=0.9 v(xnext2a.cmc)=0.72 v(o2ap)=0.9 v(o2an)=0.9
++ hi lo hi lo lo hi next2ap next2an ib2a_3 vdda 0 mdac_be
+XCH2a out2ap out2an t2a_10 t2a_6 lo ch2a chb2a chr2a vdda 0 comp
+XCL2a out2ap out2an t2a_6 t2a_10 lo cl2a clb2a clr2a vdda 0 comp
+XTIEN2a xnext2a.cmc xnext2a.cmref next2ap next2an vcm2a loop_cmc_tie
+XTIE2a xdut2a.sump xdut2a.sumn xdut2a.cmc xdut2a.cmref out2ap out2an vcm2a vcmi2a target loop_ties
+RIB2a_2 ib2a_2 vdda 10k
+RIB2a_4 ib2a_4 vdda 10k
+RIB2a_5 ib2a_5 vdda 10k
+RIB2a_6 ib2a_6 vdda 10k
 
-VREFP2b refp2b_src 0 1.2
-RREFP2b refp2b_src refp2b 20
-VREFN2b refn2b_src 0 0.6
-RREFN2b refn2b_src refn2b 20
-VVCM2b vcm2b_src 0 0.9
-RVCM2b vcm2b_src vcm2b 20
-VVCMI2b vcmi2b_src 0 0.45
-RVCMI2b vcmi2b_src vcmi2b 20
-XCVCMI2b vcmi2b 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* stage 2, copy b
+XREF2b refp2b refn2b vcm2b vcmi2b ib2b_1 ib2b_2 ib2b_3 ib2b_4 ib2b_5 ib2b_6
++ t2b_1 t2b_2 t2b_3 t2b_4 t2b_5 t2b_6 t2b_7 t2b_8 t2b_9 t2b_10 t2b_11 t2b_12 t2b_13 t2b_14 t2b_15 vdda 0 bench_references
 RINP2b inp2b vcm2b 50
 RINN2b inn2b vcm2b 50
-IDUT2b ibdut2b 0 20u
 Xdut2b inp2b inn2b vcm2b vcm2b lo hi refp2b refn2b vcm2b vcmi2b lo hi hi
-+ lo hi lo hi hi lo out2bp out2bn ibdut2b vdda 0 mdac1 wload=1
-INEXT2b ibnext2b 0 10u
++ lo hi lo hi hi lo out2bp out2bn ib2b_1 vdda 0 mdac1 wload=1
 Xnext2b out2bp out2bn refp2b refn2b vcm2b vcmi2b lo lo lo
-+ hi lo hi lo lo hi o2bp o2bn ibnext2b vdda 0 mdac_be
-XCH2b out2bp out2bn t10 t6 lo ch2b chb2b chr2b vdda 0 comp
-XCL2b out2bp out2bn t6 t10 lo cl2b clb2b clr2b vdda 0 comp
-ECMCN2b cmcn2b 0 vol='v(xnext2b.cmref)+(v(o2bp)+v(o2bn))/2-v(vcm2b)'
-LCMCN2b cmcn2b xnext2b.cmc 1e12
-ESP2b sp2b 0 vol='0.45+(v(out2bp)-v(out2bn)-v(target))/40'
-ESN2b sn2b 0 vol='0.45-(v(out2bp)-v(out2bn)-v(target))/40'
-LSP2b sp2b xdut2b.sump 1e12
-LSN2b sn2b xdut2b.sumn 1e12
-ECMC2b cmc2b 0 vol='v(xdut2b.cmref)+(v(out2bp)+v(out2bn))/2-v(vcm2b)'
-LCMC2b cmc2b xdut2b.cmc 1e12
-.nodeset v(xdut2b.sump)=0.45 v(xdut2b.sumn)=0.45 v(xdut2b.cmc)=0.72 v(out2bp)=0.9 v(out2bn)=0.9 v(xnext2b.cmc)=0.72 v(o2bp)=0.9 v(o2bn)=0.9
++ hi lo hi lo lo hi next2bp next2bn ib2b_3 vdda 0 mdac_be
+XCH2b out2bp out2bn t2b_10 t2b_6 lo ch2b chb2b chr2b vdda 0 comp
+XCL2b out2bp out2bn t2b_6 t2b_10 lo cl2b clb2b clr2b vdda 0 comp
+XTIEN2b xnext2b.cmc xnext2b.cmref next2bp next2bn vcm2b loop_cmc_tie
+XTIE2b xdut2b.sump xdut2b.sumn xdut2b.cmc xdut2b.cmref out2bp out2bn vcm2b vcmi2b target loop_ties
+RIB2b_2 ib2b_2 vdda 10k
+RIB2b_4 ib2b_4 vdda 10k
+RIB2b_5 ib2b_5 vdda 10k
+RIB2b_6 ib2b_6 vdda 10k
 
+* stage 2 test currents
 IXP2 0 xdut2a.sump dc 0 ac 0
 IXN2 0 xdut2a.sumn dc 0 ac 0
 ICX2 0 xdut2a.cmc dc 0 ac 0
 IOP2 0 out2bp dc 0 ac 0
 ION2 0 out2bn dc 0 ac 0
 
-* stage 3: copy a takes the test current at the summing nodes and CMC, copy b at the outputs
-VREFP3a refp3a_src 0 1.2
-RREFP3a refp3a_src refp3a 20
-VREFN3a refn3a_src 0 0.6
-RREFN3a refn3a_src refn3a 20
-VVCM3a vcm3a_src 0 0.9
-RVCM3a vcm3a_src vcm3a 20
-VVCMI3a vcmi3a_src 0 0.45
-RVCMI3a vcmi3a_src vcmi3a 20
-XCVCMI3a vcmi3a 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* stage 3, copy a
+XREF3a refp3a refn3a vcm3a vcmi3a ib3a_1 ib3a_2 ib3a_3 ib3a_4 ib3a_5 ib3a_6
++ t3a_1 t3a_2 t3a_3 t3a_4 t3a_5 t3a_6 t3a_7 t3a_8 t3a_9 t3a_10 t3a_11 t3a_12 t3a_13 t3a_14 t3a_15 vdda 0 bench_references
 RINP3a inp3a vcm3a 50
 RINN3a inn3a vcm3a 50
-IDUT3a ibdut3a 0 10u
 Xdut3a inp3a inn3a refp3a refn3a vcm3a vcmi3a lo hi hi
-+ lo hi lo hi hi lo out3ap out3an ibdut3a vdda 0 mdac_be wload=1
-INEXT3a ibnext3a 0 10u
++ lo hi lo hi hi lo out3ap out3an ib3a_3 vdda 0 mdac_be wload=1
 Xnext3a out3ap out3an refp3a refn3a vcm3a vcmi3a lo lo lo
-+ hi lo hi lo lo hi o3ap o3an ibnext3a vdda 0 mdac_be
-XCH3a out3ap out3an t10 t6 lo ch3a chb3a chr3a vdda 0 comp
-XCL3a out3ap out3an t6 t10 lo cl3a clb3a clr3a vdda 0 comp
-ECMCN3a cmcn3a 0 vol='v(xnext3a.cmref)+(v(o3ap)+v(o3an))/2-v(vcm3a)'
-LCMCN3a cmcn3a xnext3a.cmc 1e12
-ESP3a sp3a 0 vol='0.45+(v(out3ap)-v(out3an)-v(target))/40'
-ESN3a sn3a 0 vol='0.45-(v(out3ap)-v(out3an)-v(target))/40'
-LSP3a sp3a xdut3a.sump 1e12
-LSN3a sn3a xdut3a.sumn 1e12
-ECMC3a cmc3a 0 vol='v(xdut3a.cmref)+(v(out3ap)+v(out3an))/2-v(vcm3a)'
-LCMC3a cmc3a xdut3a.cmc 1e12
-.nodeset v(xdut3a.sump)=0.45 v(xdut3a.sumn)=0.45 v(xdut3a.cmc)=0.72 v(out3ap)=0.9 v(out3an)=0.9 v(xnext3a.cmc)=0.72 v(o3ap)=0.9 v(o3an)=0.9
++ hi lo hi lo lo hi next3ap next3an ib3a_4 vdda 0 mdac_be
+XCH3a out3ap out3an t3a_10 t3a_6 lo ch3a chb3a chr3a vdda 0 comp
+XCL3a out3ap out3an t3a_6 t3a_10 lo cl3a clb3a clr3a vdda 0 comp
+XTIEN3a xnext3a.cmc xnext3a.cmref next3ap next3an vcm3a loop_cmc_tie
+XTIE3a xdut3a.sump xdut3a.sumn xdut3a.cmc xdut3a.cmref out3ap out3an vcm3a vcmi3a target loop_ties
+RIB3a_1 ib3a_1 vdda 10k
+RIB3a_2 ib3a_2 vdda 10k
+RIB3a_5 ib3a_5 vdda 10k
+RIB3a_6 ib3a_6 vdda 10k
 
-VREFP3b refp3b_src 0 1.2
-RREFP3b refp3b_src refp3b 20
-VREFN3b refn3b_src 0 0.6
-RREFN3b refn3b_src refn3b 20
-VVCM3b vcm3b_src 0 0.9
-RVCM3b vcm3b_src vcm3b 20
-VVCMI3b vcmi3b_src 0 0.45
-RVCMI3b vcmi3b_src vcmi3b 20
-XCVCMI3b vcmi3b 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* stage 3, copy b
+XREF3b refp3b refn3b vcm3b vcmi3b ib3b_1 ib3b_2 ib3b_3 ib3b_4 ib3b_5 ib3b_6
++ t3b_1 t3b_2 t3b_3 t3b_4 t3b_5 t3b_6 t3b_7 t3b_8 t3b_9 t3b_10 t3b_11 t3b_12 t3b_13 t3b_14 t3b_15 vdda 0 bench_references
 RINP3b inp3b vcm3b 50
 RINN3b inn3b vcm3b 50
-IDUT3b ibdut3b 0 10u
 Xdut3b inp3b inn3b refp3b refn3b vcm3b vcmi3b lo hi hi
-+ lo hi lo hi hi lo out3bp out3bn ibdut3b vdda 0 mdac_be wload=1
-INEXT3b ibnext3b 0 10u
++ lo hi lo hi hi lo out3bp out3bn ib3b_3 vdda 0 mdac_be wload=1
 Xnext3b out3bp out3bn refp3b refn3b vcm3b vcmi3b lo lo lo
-+ hi lo hi lo lo hi o3bp o3bn ibnext3b vdda 0 mdac_be
-XCH3b out3bp out3bn t10 t6 lo ch3b chb3b chr3b vdda 0 comp
-XCL3b out3bp out3bn t6 t10 lo cl3b clb3b clr3b vdda 0 comp
-ECMCN3b cmcn3b 0 vol='v(xnext3b.cmref)+(v(o3bp)+v(o3bn))/2-v(vcm3b)'
-LCMCN3b cmcn3b xnext3b.cmc 1e12
-ESP3b sp3b 0 vol='0.45+(v(out3bp)-v(out3bn)-v(target))/40'
-ESN3b sn3b 0 vol='0.45-(v(out3bp)-v(out3bn)-v(target))/40'
-LSP3b sp3b xdut3b.sump 1e12
-LSN3b sn3b xdut3b.sumn 1e12
-ECMC3b cmc3b 0 vol='v(xdut3b.cmref)+(v(out3bp)+v(out3bn))/2-v(vcm3b)'
-LCMC3b cmc3b xdut3b.cmc 1e12
-.nodeset v(xdut3b.sump)=0.45 v(xdut3b.sumn)=0.45 v(xdut3b.cmc)=0.72 v(out3bp)=0.9 v(out3bn)=0.9 v(xnext3b.cmc)=0.72 v(o3bp)=0.9 v(o3bn)=0.9
++ hi lo hi lo lo hi next3bp next3bn ib3b_4 vdda 0 mdac_be
+XCH3b out3bp out3bn t3b_10 t3b_6 lo ch3b chb3b chr3b vdda 0 comp
+XCL3b out3bp out3bn t3b_6 t3b_10 lo cl3b clb3b clr3b vdda 0 comp
+XTIEN3b xnext3b.cmc xnext3b.cmref next3bp next3bn vcm3b loop_cmc_tie
+XTIE3b xdut3b.sump xdut3b.sumn xdut3b.cmc xdut3b.cmref out3bp out3bn vcm3b vcmi3b target loop_ties
+RIB3b_1 ib3b_1 vdda 10k
+RIB3b_2 ib3b_2 vdda 10k
+RIB3b_5 ib3b_5 vdda 10k
+RIB3b_6 ib3b_6 vdda 10k
 
+* stage 3 test currents
 IXP3 0 xdut3a.sump dc 0 ac 0
 IXN3 0 xdut3a.sumn dc 0 ac 0
 ICX3 0 xdut3a.cmc dc 0 ac 0
 IOP3 0 out3bp dc 0 ac 0
 ION3 0 out3bn dc 0 ac 0
 
-* stage 6: copy a takes the test current at the summing nodes and CMC, copy b at the outputs
-VREFP6a refp6a_src 0 1.2
-RREFP6a refp6a_src refp6a 20
-VREFN6a refn6a_src 0 0.6
-RREFN6a refn6a_src refn6a 20
-VVCM6a vcm6a_src 0 0.9
-RVCM6a vcm6a_src vcm6a 20
-VVCMI6a vcmi6a_src 0 0.45
-RVCMI6a vcmi6a_src vcmi6a 20
-XCVCMI6a vcmi6a 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* stage 6, copy a
+XREF6a refp6a refn6a vcm6a vcmi6a ib6a_1 ib6a_2 ib6a_3 ib6a_4 ib6a_5 ib6a_6
++ t6a_1 t6a_2 t6a_3 t6a_4 t6a_5 t6a_6 t6a_7 t6a_8 t6a_9 t6a_10 t6a_11 t6a_12 t6a_13 t6a_14 t6a_15 vdda 0 bench_references
 RINP6a inp6a vcm6a 50
 RINN6a inn6a vcm6a 50
-IDUT6a ibdut6a 0 10u
 Xdut6a inp6a inn6a refp6a refn6a vcm6a vcmi6a lo hi hi
-+ lo hi lo hi hi lo out6ap out6an ibdut6a vdda 0 mdac_be wload=6
-XF6a1 out6ap out6an t15 t1 lo f6a1p f6a1n f6a1r vdda 0 comp
-XF6a2 out6ap out6an t13 t3 lo f6a2p f6a2n f6a2r vdda 0 comp
-XF6a3 out6ap out6an t11 t5 lo f6a3p f6a3n f6a3r vdda 0 comp
-XF6a4 out6ap out6an t9 t7 lo f6a4p f6a4n f6a4r vdda 0 comp
-XF6a5 out6ap out6an t7 t9 lo f6a5p f6a5n f6a5r vdda 0 comp
-XF6a6 out6ap out6an t5 t11 lo f6a6p f6a6n f6a6r vdda 0 comp
-XF6a7 out6ap out6an t3 t13 lo f6a7p f6a7n f6a7r vdda 0 comp
-ESP6a sp6a 0 vol='0.45+(v(out6ap)-v(out6an)-v(target))/40'
-ESN6a sn6a 0 vol='0.45-(v(out6ap)-v(out6an)-v(target))/40'
-LSP6a sp6a xdut6a.sump 1e12
-LSN6a sn6a xdut6a.sumn 1e12
-ECMC6a cmc6a 0 vol='v(xdut6a.cmref)+(v(out6ap)+v(out6an))/2-v(vcm6a)'
-LCMC6a cmc6a xdut6a.cmc 1e12
-.nodeset v(xdut6a.sump)=0.45 v(xdut6a.sumn)=0.45 v(xdut6a.cmc)=0.72 v(out6ap)=0.9 v(out6an)=0.9
++ lo hi lo hi hi lo out6ap out6an ib6a_5 vdda 0 mdac_be wload=6
+XF6a_1 out6ap out6an t6a_15 t6a_1 lo f6a_1p f6a_1n f6a_1r vdda 0 comp
+XF6a_2 out6ap out6an t6a_13 t6a_3 lo f6a_2p f6a_2n f6a_2r vdda 0 comp
+XF6a_3 out6ap out6an t6a_11 t6a_5 lo f6a_3p f6a_3n f6a_3r vdda 0 comp
+XF6a_4 out6ap out6an t6a_9 t6a_7 lo f6a_4p f6a_4n f6a_4r vdda 0 comp
+XF6a_5 out6ap out6an t6a_7 t6a_9 lo f6a_5p f6a_5n f6a_5r vdda 0 comp
+XF6a_6 out6ap out6an t6a_5 t6a_11 lo f6a_6p f6a_6n f6a_6r vdda 0 comp
+XF6a_7 out6ap out6an t6a_3 t6a_13 lo f6a_7p f6a_7n f6a_7r vdda 0 comp
+XTIE6a xdut6a.sump xdut6a.sumn xdut6a.cmc xdut6a.cmref out6ap out6an vcm6a vcmi6a target loop_ties
+RIB6a_1 ib6a_1 vdda 10k
+RIB6a_2 ib6a_2 vdda 10k
+RIB6a_3 ib6a_3 vdda 10k
+RIB6a_4 ib6a_4 vdda 10k
+RIB6a_6 ib6a_6 vdda 10k
 
-VREFP6b refp6b_src 0 1.2
-RREFP6b refp6b_src refp6b 20
-VREFN6b refn6b_src 0 0.6
-RREFN6b refn6b_src refn6b 20
-VVCM6b vcm6b_src 0 0.9
-RVCM6b vcm6b_src vcm6b 20
-VVCMI6b vcmi6b_src 0 0.45
-RVCMI6b vcmi6b_src vcmi6b 20
-XCVCMI6b vcmi6b 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* stage 6, copy b
+XREF6b refp6b refn6b vcm6b vcmi6b ib6b_1 ib6b_2 ib6b_3 ib6b_4 ib6b_5 ib6b_6
++ t6b_1 t6b_2 t6b_3 t6b_4 t6b_5 t6b_6 t6b_7 t6b_8 t6b_9 t6b_10 t6b_11 t6b_12 t6b_13 t6b_14 t6b_15 vdda 0 bench_references
 RINP6b inp6b vcm6b 50
 RINN6b inn6b vcm6b 50
-IDUT6b ibdut6b 0 10u
 Xdut6b inp6b inn6b refp6b refn6b vcm6b vcmi6b lo hi hi
-+ lo hi lo hi hi lo out6bp out6bn ibdut6b vdda 0 mdac_be wload=6
-XF6b1 out6bp out6bn t15 t1 lo f6b1p f6b1n f6b1r vdda 0 comp
-XF6b2 out6bp out6bn t13 t3 lo f6b2p f6b2n f6b2r vdda 0 comp
-XF6b3 out6bp out6bn t11 t5 lo f6b3p f6b3n f6b3r vdda 0 comp
-XF6b4 out6bp out6bn t9 t7 lo f6b4p f6b4n f6b4r vdda 0 comp
-XF6b5 out6bp out6bn t7 t9 lo f6b5p f6b5n f6b5r vdda 0 comp
-XF6b6 out6bp out6bn t5 t11 lo f6b6p f6b6n f6b6r vdda 0 comp
-XF6b7 out6bp out6bn t3 t13 lo f6b7p f6b7n f6b7r vdda 0 comp
-ESP6b sp6b 0 vol='0.45+(v(out6bp)-v(out6bn)-v(target))/40'
-ESN6b sn6b 0 vol='0.45-(v(out6bp)-v(out6bn)-v(target))/40'
-LSP6b sp6b xdut6b.sump 1e12
-LSN6b sn6b xdut6b.sumn 1e12
-ECMC6b cmc6b 0 vol='v(xdut6b.cmref)+(v(out6bp)+v(out6bn))/2-v(vcm6b)'
-LCMC6b cmc6b xdut6b.cmc 1e12
-.nodeset v(xdut6b.sump)=0.45 v(xdut6b.sumn)=0.45 v(xdut6b.cmc)=0.72 v(out6bp)=0.9 v(out6bn)=0.9
++ lo hi lo hi hi lo out6bp out6bn ib6b_5 vdda 0 mdac_be wload=6
+XF6b_1 out6bp out6bn t6b_15 t6b_1 lo f6b_1p f6b_1n f6b_1r vdda 0 comp
+XF6b_2 out6bp out6bn t6b_13 t6b_3 lo f6b_2p f6b_2n f6b_2r vdda 0 comp
+XF6b_3 out6bp out6bn t6b_11 t6b_5 lo f6b_3p f6b_3n f6b_3r vdda 0 comp
+XF6b_4 out6bp out6bn t6b_9 t6b_7 lo f6b_4p f6b_4n f6b_4r vdda 0 comp
+XF6b_5 out6bp out6bn t6b_7 t6b_9 lo f6b_5p f6b_5n f6b_5r vdda 0 comp
+XF6b_6 out6bp out6bn t6b_5 t6b_11 lo f6b_6p f6b_6n f6b_6r vdda 0 comp
+XF6b_7 out6bp out6bn t6b_3 t6b_13 lo f6b_7p f6b_7n f6b_7r vdda 0 comp
+XTIE6b xdut6b.sump xdut6b.sumn xdut6b.cmc xdut6b.cmref out6bp out6bn vcm6b vcmi6b target loop_ties
+RIB6b_1 ib6b_1 vdda 10k
+RIB6b_2 ib6b_2 vdda 10k
+RIB6b_3 ib6b_3 vdda 10k
+RIB6b_4 ib6b_4 vdda 10k
+RIB6b_6 ib6b_6 vdda 10k
 
+* stage 6 test currents
 IXP6 0 xdut6a.sump dc 0 ac 0
 IXN6 0 xdut6a.sumn dc 0 ac 0
 ICX6 0 xdut6a.cmc dc 0 ac 0
 IOP6 0 out6bp dc 0 ac 0
 ION6 0 out6bn dc 0 ac 0
 
+* VCMI buffer, copies a and b
+* Each VCMI carries 1.6 pF for the summing nodes of the three stages that sample at once.
+XREFva refpva refnva vcmva vcmiva ibva_1 ibva_2 ibva_3 ibva_4 ibva_5 ibva_6
++ tva_1 tva_2 tva_3 tva_4 tva_5 tva_6 tva_7 tva_8 tva_9 tva_10 tva_11 tva_12 tva_13 tva_14 tva_15 vdda 0 bench_references
+RIBva_1 ibva_1 vdda 10k
+RIBva_2 ibva_2 vdda 10k
+RIBva_3 ibva_3 vdda 10k
+RIBva_4 ibva_4 vdda 10k
+RIBva_5 ibva_5 vdda 10k
+RIBva_6 ibva_6 vdda 10k
+XCSUMva vcmiva 0 sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+XREFvb refpvb refnvb vcmvb vcmivb ibvb_1 ibvb_2 ibvb_3 ibvb_4 ibvb_5 ibvb_6
++ tvb_1 tvb_2 tvb_3 tvb_4 tvb_5 tvb_6 tvb_7 tvb_8 tvb_9 tvb_10 tvb_11 tvb_12 tvb_13 tvb_14 tvb_15 vdda 0 bench_references
+RIBvb_1 ibvb_1 vdda 10k
+RIBvb_2 ibvb_2 vdda 10k
+RIBvb_3 ibvb_3 vdda 10k
+RIBvb_4 ibvb_4 vdda 10k
+RIBvb_5 ibvb_5 vdda 10k
+RIBvb_6 ibvb_6 vdda 10k
+XCSUMvb vcmivb 0 sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+IVX 0 xrefva.xbias.nb dc 0 ac 0
+IVO 0 vcmivb dc 0 ac 0
+
+.nodeset
++ v(xnext2a.cmc)=0.72 v(next2ap)=0.9 v(next2an)=0.9
++ v(xdut2a.sump)=0.45 v(xdut2a.sumn)=0.45 v(xdut2a.cmc)=0.72 v(out2ap)=0.9 v(out2an)=0.9
++ v(xnext2b.cmc)=0.72 v(next2bp)=0.9 v(next2bn)=0.9
++ v(xdut2b.sump)=0.45 v(xdut2b.sumn)=0.45 v(xdut2b.cmc)=0.72 v(out2bp)=0.9 v(out2bn)=0.9
++ v(xnext3a.cmc)=0.72 v(next3ap)=0.9 v(next3an)=0.9
++ v(xdut3a.sump)=0.45 v(xdut3a.sumn)=0.45 v(xdut3a.cmc)=0.72 v(out3ap)=0.9 v(out3an)=0.9
++ v(xnext3b.cmc)=0.72 v(next3bp)=0.9 v(next3bn)=0.9
++ v(xdut3b.sump)=0.45 v(xdut3b.sumn)=0.45 v(xdut3b.cmc)=0.72 v(out3bp)=0.9 v(out3bn)=0.9
++ v(xdut6a.sump)=0.45 v(xdut6a.sumn)=0.45 v(xdut6a.cmc)=0.72 v(out6ap)=0.9 v(out6an)=0.9
++ v(xdut6b.sump)=0.45 v(xdut6b.sumn)=0.45 v(xdut6b.cmc)=0.72 v(out6bp)=0.9 v(out6bn)=0.9
+
 .control
-set pm_min = 180
-set cm_min = 180
-set gain_min = 200
-set fc_min = 1e12
-foreach level 0 0.62 -0.62
+let pm_min = 180
+let cm_min = 180
+let gain_min = 200
+let offset_max = 0
+
+* VCMI buffer loop, once
+alter @IVX[acmag] = 1
+alter @IVO[acmag] = 1
+* The stages are symmetric, so the output swing is checked at its positive end only.
+foreach level 0 0.62
   alter VTARGET dc = $level
+  op
+  foreach stage 2 3 6
+    let cm_offset = 1e3 * abs((v(out{$stage}bp) + v(out{$stage}bn)) / 2 - v(vcm{$stage}b))
+    echo "stage $stage at $level V: output common mode $&cm_offset mV from VCM"
+    if cm_offset > offset_max
+      let offset_max = cm_offset
+    end
+  end
 
   * differential loops
-  alter @IXP2[acmag] = 0.5
-  alter @IXN2[acmag] = -0.5
-  alter @ICX2[acmag] = 0
-  alter @IOP2[acmag] = 0.5
-  alter @ION2[acmag] = -0.5
-  alter @IXP3[acmag] = 0.5
-  alter @IXN3[acmag] = -0.5
-  alter @ICX3[acmag] = 0
-  alter @IOP3[acmag] = 0.5
-  alter @ION3[acmag] = -0.5
-  alter @IXP6[acmag] = 0.5
-  alter @IXN6[acmag] = -0.5
-  alter @ICX6[acmag] = 0
-  alter @IOP6[acmag] = 0.5
-  alter @ION6[acmag] = -0.5
-  ac dec 20 100 10g
-  let z11 = v(xdut2a.sump) - v(xdut2a.sumn)
-  let z21 = v(out2ap) - v(out2an)
-  let z12 = v(xdut2b.sump) - v(xdut2b.sumn)
-  let z22 = v(out2bp) - v(out2bn)
-  let loop = z12 * (z12 - z21) / (z11 * z22 - z12 * z12)
-  let loop_mag = mag(loop)
-  let loop_phase = 180 / pi * cph(loop)
-  let ota_gain = mag((z12 - z21) / z11)
-  let loop_phase_2 = -1000
-  let ota_gain_2 = 1e-6
-  meas ac loop_fc_2 when loop_mag=1
-  meas ac loop_phase_2 find loop_phase at=loop_fc_2
-  meas ac ota_gain_2 find ota_gain at=100
-  let margin = 180 + loop_phase_2
-  let gain = db(ota_gain_2)
-  set pm_2 = $&margin
-  set fc_2 = $&loop_fc_2
-  set gain_2 = $&gain
-  let z11 = v(xdut3a.sump) - v(xdut3a.sumn)
-  let z21 = v(out3ap) - v(out3an)
-  let z12 = v(xdut3b.sump) - v(xdut3b.sumn)
-  let z22 = v(out3bp) - v(out3bn)
-  let loop = z12 * (z12 - z21) / (z11 * z22 - z12 * z12)
-  let loop_mag = mag(loop)
-  let loop_phase = 180 / pi * cph(loop)
-  let ota_gain = mag((z12 - z21) / z11)
-  let loop_phase_3 = -1000
-  let ota_gain_3 = 1e-6
-  meas ac loop_fc_3 when loop_mag=1
-  meas ac loop_phase_3 find loop_phase at=loop_fc_3
-  meas ac ota_gain_3 find ota_gain at=100
-  let margin = 180 + loop_phase_3
-  let gain = db(ota_gain_3)
-  set pm_3 = $&margin
-  set fc_3 = $&loop_fc_3
-  set gain_3 = $&gain
-  let z11 = v(xdut6a.sump) - v(xdut6a.sumn)
-  let z21 = v(out6ap) - v(out6an)
-  let z12 = v(xdut6b.sump) - v(xdut6b.sumn)
-  let z22 = v(out6bp) - v(out6bn)
-  let loop = z12 * (z12 - z21) / (z11 * z22 - z12 * z12)
-  let loop_mag = mag(loop)
-  let loop_phase = 180 / pi * cph(loop)
-  let ota_gain = mag((z12 - z21) / z11)
-  let loop_phase_6 = -1000
-  let ota_gain_6 = 1e-6
-  meas ac loop_fc_6 when loop_mag=1
-  meas ac loop_phase_6 find loop_phase at=loop_fc_6
-  meas ac ota_gain_6 find ota_gain at=100
-  let margin = 180 + loop_phase_6
-  let gain = db(ota_gain_6)
-  set pm_6 = $&margin
-  set fc_6 = $&loop_fc_6
-  set gain_6 = $&gain
+  foreach stage 2 3 6
+    alter @IXP{$stage}[acmag] = 0.5
+    alter @IXN{$stage}[acmag] = -0.5
+    alter @ICX{$stage}[acmag] = 0
+    alter @IOP{$stage}[acmag] = 0.5
+    alter @ION{$stage}[acmag] = -0.5
+  end
+  ac dec 10 1k 10g
+  foreach stage 2 3 6
+    let z11 = v(xdut{$stage}a.sump) - v(xdut{$stage}a.sumn)
+    let z21 = v(out{$stage}ap) - v(out{$stage}an)
+    let z12 = v(xdut{$stage}b.sump) - v(xdut{$stage}b.sumn)
+    let z22 = v(out{$stage}bp) - v(out{$stage}bn)
+    let loop = z12 * (z12 - z21) / (z11 * z22 - z12 * z12)
+    let loop_mag = mag(loop)
+    let loop_phase = 180 / pi * cph(loop)
+    let ota_gain = mag((z12 - z21) / z11)
+    let loop_phase_fc = -1000
+    let ota_gain_low = 1e-6
+    meas ac loop_fc when loop_mag=1
+    meas ac loop_phase_fc find loop_phase at=loop_fc
+    meas ac ota_gain_low find ota_gain at=1k
+    let margin = 180 + loop_phase_fc
+    let margin = margin - 360 * floor((margin + 180) / 360)
+    let gain = db(ota_gain_low)
+    echo "stage $stage at $level V: margin $&margin deg at $&loop_fc Hz, amplifier $&gain dB"
+    if margin < pm_min
+      let pm_min = margin
+    end
+    if gain < gain_min
+      let gain_min = gain
+    end
+  end
+
+  * VCMI buffer loop, from the differential run at the first level
+  if $level = 0
+    let y11 = v(xrefva.xbias.nb)
+    let y21 = v(vcmiva)
+    let y12 = v(xrefvb.xbias.nb)
+    let y22 = v(vcmivb)
+    let vloop = y12 * (y12 - y21) / (y11 * y22 - y12 * y12)
+    let vloop_mag = mag(vloop)
+    let vloop_phase = 180 / pi * cph(vloop)
+    let vloop_phase_fc = -1000
+    meas ac vloop_fc when vloop_mag=1
+    meas ac vloop_phase_fc find vloop_phase at=vloop_fc
+    let vloop_gain = db(vloop_mag[0])
+    let vcmi_pm = 180 + vloop_phase_fc
+    let vcmi_pm = vcmi_pm - 360 * floor((vcmi_pm + 180) / 360)
+    let vcmi_ugf = vloop_fc / 1e6
+    echo "VCMI buffer: margin $&vcmi_pm deg at $&vcmi_ugf MHz, loop gain $&vloop_gain dB at 1 kHz"
+    set vcmi_margin = "$&vcmi_pm"
+    set vcmi_crossover = "$&vcmi_ugf"
+    alter @IVX[acmag] = 0
+    alter @IVO[acmag] = 0
+  end
 
   * common-mode loops
-  alter @IXP2[acmag] = 0
-  alter @IXN2[acmag] = 0
-  alter @ICX2[acmag] = 1
-  alter @IOP2[acmag] = 0.5
-  alter @ION2[acmag] = 0.5
-  alter @IXP3[acmag] = 0
-  alter @IXN3[acmag] = 0
-  alter @ICX3[acmag] = 1
-  alter @IOP3[acmag] = 0.5
-  alter @ION3[acmag] = 0.5
-  alter @IXP6[acmag] = 0
-  alter @IXN6[acmag] = 0
-  alter @ICX6[acmag] = 1
-  alter @IOP6[acmag] = 0.5
-  alter @ION6[acmag] = 0.5
-  ac dec 20 100 10g
-  let y11 = v(xdut2a.cmc)
-  let y21 = (v(out2ap) + v(out2an)) / 2
-  let y12 = v(xdut2b.cmc)
-  let y22 = (v(out2bp) + v(out2bn)) / 2
-  let cmloop = y12 * (y12 - y21) / (y11 * y22 - y12 * y12)
-  let cmloop_mag = mag(cmloop)
-  let cmloop_phase = 180 / pi * cph(cmloop)
-  let cmloop_phase_2 = -1000
-  meas ac cmloop_fc_2 when cmloop_mag=1
-  meas ac cmloop_phase_2 find cmloop_phase at=cmloop_fc_2
-  let cmmargin = 180 + cmloop_phase_2
-  set cmpm_2 = $&cmmargin
-  let y11 = v(xdut3a.cmc)
-  let y21 = (v(out3ap) + v(out3an)) / 2
-  let y12 = v(xdut3b.cmc)
-  let y22 = (v(out3bp) + v(out3bn)) / 2
-  let cmloop = y12 * (y12 - y21) / (y11 * y22 - y12 * y12)
-  let cmloop_mag = mag(cmloop)
-  let cmloop_phase = 180 / pi * cph(cmloop)
-  let cmloop_phase_3 = -1000
-  meas ac cmloop_fc_3 when cmloop_mag=1
-  meas ac cmloop_phase_3 find cmloop_phase at=cmloop_fc_3
-  let cmmargin = 180 + cmloop_phase_3
-  set cmpm_3 = $&cmmargin
-  let y11 = v(xdut6a.cmc)
-  let y21 = (v(out6ap) + v(out6an)) / 2
-  let y12 = v(xdut6b.cmc)
-  let y22 = (v(out6bp) + v(out6bn)) / 2
-  let cmloop = y12 * (y12 - y21) / (y11 * y22 - y12 * y12)
-  let cmloop_mag = mag(cmloop)
-  let cmloop_phase = 180 / pi * cph(cmloop)
-  let cmloop_phase_6 = -1000
-  meas ac cmloop_fc_6 when cmloop_mag=1
-  meas ac cmloop_phase_6 find cmloop_phase at=cmloop_fc_6
-  let cmmargin = 180 + cmloop_phase_6
-  set cmpm_6 = $&cmmargin
-
-  echo "stage 2 at {$level} V: margin $pm_2 deg at $fc_2 Hz, common mode $cmpm_2 deg, amplifier $gain_2 dB"
-  if $pm_2 < $pm_min
-    set pm_min = $pm_2
+  foreach stage 2 3 6
+    alter @IXP{$stage}[acmag] = 0
+    alter @IXN{$stage}[acmag] = 0
+    alter @ICX{$stage}[acmag] = 1
+    alter @IOP{$stage}[acmag] = 0.5
+    alter @ION{$stage}[acmag] = 0.5
   end
-  if $cmpm_2 < $cm_min
-    set cm_min = $cmpm_2
-  end
-  if $gain_2 < $gain_min
-    set gain_min = $gain_2
-  end
-  if $fc_2 < $fc_min
-    set fc_min = $fc_2
-  end
-  echo "stage 3 at {$level} V: margin $pm_3 deg at $fc_3 Hz, common mode $cmpm_3 deg, amplifier $gain_3 dB"
-  if $pm_3 < $pm_min
-    set pm_min = $pm_3
-  end
-  if $cmpm_3 < $cm_min
-    set cm_min = $cmpm_3
-  end
-  if $gain_3 < $gain_min
-    set gain_min = $gain_3
-  end
-  if $fc_3 < $fc_min
-    set fc_min = $fc_3
-  end
-  echo "stage 6 at {$level} V: margin $pm_6 deg at $fc_6 Hz, common mode $cmpm_6 deg, amplifier $gain_6 dB"
-  if $pm_6 < $pm_min
-    set pm_min = $pm_6
-  end
-  if $cmpm_6 < $cm_min
-    set cm_min = $cmpm_6
-  end
-  if $gain_6 < $gain_min
-    set gain_min = $gain_6
-  end
-  if $fc_6 < $fc_min
-    set fc_min = $fc_6
+  ac dec 10 1k 10g
+  foreach stage 2 3 6
+    let y11 = v(xdut{$stage}a.cmc)
+    let y21 = (v(out{$stage}ap) + v(out{$stage}an)) / 2
+    let y12 = v(xdut{$stage}b.cmc)
+    let y22 = (v(out{$stage}bp) + v(out{$stage}bn)) / 2
+    let cmloop = y12 * (y12 - y21) / (y11 * y22 - y12 * y12)
+    let cmloop_mag = mag(cmloop)
+    let cmloop_phase = 180 / pi * cph(cmloop)
+    let cmloop_phase_fc = -1000
+    meas ac cmloop_fc when cmloop_mag=1
+    meas ac cmloop_phase_fc find cmloop_phase at=cmloop_fc
+    let cmmargin = 180 + cmloop_phase_fc
+    let cmmargin = cmmargin - 360 * floor((cmmargin + 180) / 360)
+    echo "stage $stage at $level V: common-mode margin $&cmmargin deg at $&cmloop_fc Hz"
+    if cmmargin < cm_min
+      let cm_min = cmmargin
+    end
   end
 end
 
-echo "pm_min_deg = $pm_min"
-echo "cm_pm_min_deg = $cm_min"
+echo "pm_min_deg = $&pm_min"
+echo "cm_pm_min_deg = $&cm_min"
+echo "gain_min_db = $&gain_min"
+echo "cm_offset_mv = $&offset_max"
+echo "vcmi_pm_deg = $vcmi_margin"
+echo "vcmi_ugf_mhz = $vcmi_crossover"
 .endc
 .end

@@ -1,110 +1,95 @@
 mdac1 loop gain in the amplify phase
 
 .option klu
-VDD vdda 0 {vdd}
+.include $ROOT/benches/references.inc
+.include $ROOT/benches/loop_harness.inc
 
-* static control levels through 50 ohm
-VHI hi_src 0 {vdd}
-RHI hi_src hi 50
+* supply and static control levels
+VDD vdd_source 0 {vdd}
+RVDD vdd_source vdda 0.5
+VHI hi_source 0 {vdd}
+RHI hi_source hi 50
 RLO lo 0 50
 
-* ladder taps for the comparator thresholds
-VT6 t6 0 0.8250
-VT10 t10 0 0.9750
-
-* The summing nodes and CMC float while the stage amplifies. Each gets its DC through a
-* 1 TH choke from a bench source standing for the charge that the switched circuit leaves
-* there, and the chokes are open at every analysed frequency. The summing-node sources hold
-* the differential output near VTARGET with a loop gain of about 50, which keeps the operating
-* point solvable in one Newton pass.
 * Loop gain T = Z12 (Z12 - Z21) / (Z11 Z22 - Z12^2) from test currents at the summing node (1)
 * and the output (2), which is the return ratio of the amplifier's forward transconductance.
+* Copy a takes the test current at the summing nodes and CMC, copy b at the outputs.
+* A margin is taken modulo a whole turn, because the DC chokes leave a resonance near
+* 100 Hz that can wind the unwrapped phase by 360 degrees.
 VTARGET target 0 0
 
-* stage 1: copy a takes the test current at the summing nodes and CMC, copy b at the outputs
-VREFP1a refp1a_src 0 1.2
-RREFP1a refp1a_src refp1a 20
-VREFN1a refn1a_src 0 0.6
-RREFN1a refn1a_src refn1a 20
-VVCM1a vcm1a_src 0 0.9
-RVCM1a vcm1a_src vcm1a 20
-VVCMI1a vcmi1a_src 0 0.45
-RVCMI1a vcmi1a_src vcmi1a 20
-XCVCMI1a vcmi1a 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-RINP1a inp1a vcm1a 50
-RINN1a inn1a vcm1a 50
-IDUT1a ibdut1a 0 20u
-Xdut1a inp1a inn1a vcm1a vcm1a lo hi refp1a refn1a vcm1a vcmi1a lo hi hi
-+ lo hi lo hi hi lo out1ap out1an ibdut1a vdda 0 mdac1 wload=1
-INEXT1a ibnext1a 0 20u
-Xnext1a out1ap out1an vcm1a vcm1a lo hi refp1a refn1a vcm1a vcmi1a lo lo lo
-+ hi lo hi lo lo hi o1ap o1an ibnext1a vdda 0 mdac1
-XCH1a out1ap out1an t10 t6 lo ch1a chb1a chr1a vdda 0 comp
-XCL1a out1ap out1an t6 t10 lo cl1a clb1a clr1a vdda 0 comp
-ECMCN1a cmcn1a 0 vol='v(xnext1a.cmref)+(v(o1ap)+v(o1an))/2-v(vcm1a)'
-LCMCN1a cmcn1a xnext1a.cmc 1e12
-ESP1a sp1a 0 vol='0.45+(v(out1ap)-v(out1an)-v(target))/40'
-ESN1a sn1a 0 vol='0.45-(v(out1ap)-v(out1an)-v(target))/40'
-LSP1a sp1a xdut1a.sump 1e12
-LSN1a sn1a xdut1a.sumn 1e12
-ECMC1a cmc1a 0 vol='v(xdut1a.cmref)+(v(out1ap)+v(out1an))/2-v(vcm1a)'
-LCMC1a cmc1a xdut1a.cmc 1e12
-.nodeset v(xdut1a.sump)=0.45 v(xdut1a.sumn)=0.45 v(xdut1a.cmc)=0.72 v(out1ap)=0.9 v(out1an)=0.9 v(xnext1a.cmc)=0.72 v(o1ap)=0.9 v(o1an)=0.9
+* copy a
+XREFa refpa refna vcma vcmia iba1 iba2 iba3 iba4 iba5 iba6
++ ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 ta15 vdda 0 bench_references
+RINPa inpa vcma 50
+RINNa inna vcma 50
+Xduta inpa inna vcma vcma lo hi refpa refna vcma vcmia lo hi hi
++ lo hi lo hi hi lo outap outan iba1 vdda 0 mdac1 wload=1
+Xnexta outap outan vcma vcma lo hi refpa refna vcma vcmia lo lo lo
++ hi lo hi lo lo hi nextap nextan iba2 vdda 0 mdac1
+XCHa outap outan ta10 ta6 lo cha chba chra vdda 0 comp
+XCLa outap outan ta6 ta10 lo cla clba clra vdda 0 comp
+XTIEa xduta.sump xduta.sumn xduta.cmc xduta.cmref outap outan vcma vcmia target loop_ties
+XTIENa xnexta.cmc xnexta.cmref nextap nextan vcma loop_cmc_tie
+RIBa3 iba3 vdda 10k
+RIBa4 iba4 vdda 10k
+RIBa5 iba5 vdda 10k
+RIBa6 iba6 vdda 10k
 
-VREFP1b refp1b_src 0 1.2
-RREFP1b refp1b_src refp1b 20
-VREFN1b refn1b_src 0 0.6
-RREFN1b refn1b_src refn1b 20
-VVCM1b vcm1b_src 0 0.9
-RVCM1b vcm1b_src vcm1b 20
-VVCMI1b vcmi1b_src 0 0.45
-RVCMI1b vcmi1b_src vcmi1b 20
-XCVCMI1b vcmi1b 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-RINP1b inp1b vcm1b 50
-RINN1b inn1b vcm1b 50
-IDUT1b ibdut1b 0 20u
-Xdut1b inp1b inn1b vcm1b vcm1b lo hi refp1b refn1b vcm1b vcmi1b lo hi hi
-+ lo hi lo hi hi lo out1bp out1bn ibdut1b vdda 0 mdac1 wload=1
-INEXT1b ibnext1b 0 20u
-Xnext1b out1bp out1bn vcm1b vcm1b lo hi refp1b refn1b vcm1b vcmi1b lo lo lo
-+ hi lo hi lo lo hi o1bp o1bn ibnext1b vdda 0 mdac1
-XCH1b out1bp out1bn t10 t6 lo ch1b chb1b chr1b vdda 0 comp
-XCL1b out1bp out1bn t6 t10 lo cl1b clb1b clr1b vdda 0 comp
-ECMCN1b cmcn1b 0 vol='v(xnext1b.cmref)+(v(o1bp)+v(o1bn))/2-v(vcm1b)'
-LCMCN1b cmcn1b xnext1b.cmc 1e12
-ESP1b sp1b 0 vol='0.45+(v(out1bp)-v(out1bn)-v(target))/40'
-ESN1b sn1b 0 vol='0.45-(v(out1bp)-v(out1bn)-v(target))/40'
-LSP1b sp1b xdut1b.sump 1e12
-LSN1b sn1b xdut1b.sumn 1e12
-ECMC1b cmc1b 0 vol='v(xdut1b.cmref)+(v(out1bp)+v(out1bn))/2-v(vcm1b)'
-LCMC1b cmc1b xdut1b.cmc 1e12
-.nodeset v(xdut1b.sump)=0.45 v(xdut1b.sumn)=0.45 v(xdut1b.cmc)=0.72 v(out1bp)=0.9 v(out1bn)=0.9 v(xnext1b.cmc)=0.72 v(o1bp)=0.9 v(o1bn)=0.9
+* copy b
+XREFb refpb refnb vcmb vcmib ibb1 ibb2 ibb3 ibb4 ibb5 ibb6
++ tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdda 0 bench_references
+RINPb inpb vcmb 50
+RINNb innb vcmb 50
+Xdutb inpb innb vcmb vcmb lo hi refpb refnb vcmb vcmib lo hi hi
++ lo hi lo hi hi lo outbp outbn ibb1 vdda 0 mdac1 wload=1
+Xnextb outbp outbn vcmb vcmb lo hi refpb refnb vcmb vcmib lo lo lo
++ hi lo hi lo lo hi nextbp nextbn ibb2 vdda 0 mdac1
+XCHb outbp outbn tb10 tb6 lo chb chbb chrb vdda 0 comp
+XCLb outbp outbn tb6 tb10 lo clb clbb clrb vdda 0 comp
+XTIEb xdutb.sump xdutb.sumn xdutb.cmc xdutb.cmref outbp outbn vcmb vcmib target loop_ties
+XTIENb xnextb.cmc xnextb.cmref nextbp nextbn vcmb loop_cmc_tie
+RIBb3 ibb3 vdda 10k
+RIBb4 ibb4 vdda 10k
+RIBb5 ibb5 vdda 10k
+RIBb6 ibb6 vdda 10k
 
-IXP1 0 xdut1a.sump dc 0 ac 0
-IXN1 0 xdut1a.sumn dc 0 ac 0
-ICX1 0 xdut1a.cmc dc 0 ac 0
-IOP1 0 out1bp dc 0 ac 0
-ION1 0 out1bn dc 0 ac 0
+.nodeset v(xduta.sump)=0.45 v(xduta.sumn)=0.45 v(xduta.cmc)=0.72 v(outap)=0.9 v(outan)=0.9
++ v(xnexta.cmc)=0.72 v(nextap)=0.9 v(nextan)=0.9 v(vcmia)=0.45
++ v(xdutb.sump)=0.45 v(xdutb.sumn)=0.45 v(xdutb.cmc)=0.72 v(outbp)=0.9 v(outbn)=0.9
++ v(xnextb.cmc)=0.72 v(nextbp)=0.9 v(nextbn)=0.9 v(vcmib)=0.45
+
+* test currents
+IXP 0 xduta.sump dc 0 ac 0
+IXN 0 xduta.sumn dc 0 ac 0
+ICX 0 xduta.cmc dc 0 ac 0
+IOP 0 outbp dc 0 ac 0
+ION 0 outbn dc 0 ac 0
 
 .control
 set pm_min = 180
 set cm_min = 180
 set gain_min = 200
 set fc_min = 1e12
-foreach level 0 0.62 -0.62
+set cmref_max = 0
+* The stage is symmetric, so the output swing is checked at its positive end only.
+foreach level 0 0.62
   alter VTARGET dc = $level
+  op
+  let cm_offset = 1e3 * abs((v(outbp) + v(outbn)) / 2 - v(vcmb))
+  set offset_1 = $&cm_offset
 
-  * differential loops
-  alter @IXP1[acmag] = 0.5
-  alter @IXN1[acmag] = -0.5
-  alter @ICX1[acmag] = 0
-  alter @IOP1[acmag] = 0.5
-  alter @ION1[acmag] = -0.5
-  ac dec 20 100 10g
-  let z11 = v(xdut1a.sump) - v(xdut1a.sumn)
-  let z21 = v(out1ap) - v(out1an)
-  let z12 = v(xdut1b.sump) - v(xdut1b.sumn)
-  let z22 = v(out1bp) - v(out1bn)
+  * differential loop
+  alter @IXP[acmag] = 0.5
+  alter @IXN[acmag] = -0.5
+  alter @ICX[acmag] = 0
+  alter @IOP[acmag] = 0.5
+  alter @ION[acmag] = -0.5
+  ac dec 10 1k 10g
+  let z11 = v(xduta.sump) - v(xduta.sumn)
+  let z21 = v(outap) - v(outan)
+  let z12 = v(xdutb.sump) - v(xdutb.sumn)
+  let z22 = v(outbp) - v(outbn)
   let loop = z12 * (z12 - z21) / (z11 * z22 - z12 * z12)
   let loop_mag = mag(loop)
   let loop_phase = 180 / pi * cph(loop)
@@ -113,24 +98,25 @@ foreach level 0 0.62 -0.62
   let ota_gain_1 = 1e-6
   meas ac loop_fc_1 when loop_mag=1
   meas ac loop_phase_1 find loop_phase at=loop_fc_1
-  meas ac ota_gain_1 find ota_gain at=100
+  meas ac ota_gain_1 find ota_gain at=1k
   let margin = 180 + loop_phase_1
+  let margin = margin - 360 * floor((margin + 180) / 360)
   let gain = db(ota_gain_1)
   set pm_1 = $&margin
   set fc_1 = $&loop_fc_1
   set gain_1 = $&gain
 
-  * common-mode loops
-  alter @IXP1[acmag] = 0
-  alter @IXN1[acmag] = 0
-  alter @ICX1[acmag] = 1
-  alter @IOP1[acmag] = 0.5
-  alter @ION1[acmag] = 0.5
-  ac dec 20 100 10g
-  let y11 = v(xdut1a.cmc)
-  let y21 = (v(out1ap) + v(out1an)) / 2
-  let y12 = v(xdut1b.cmc)
-  let y22 = (v(out1bp) + v(out1bn)) / 2
+  * common-mode loop
+  alter @IXP[acmag] = 0
+  alter @IXN[acmag] = 0
+  alter @ICX[acmag] = 1
+  alter @IOP[acmag] = 0.5
+  alter @ION[acmag] = 0.5
+  ac dec 10 1k 10g
+  let y11 = v(xduta.cmc)
+  let y21 = (v(outap) + v(outan)) / 2
+  let y12 = v(xdutb.cmc)
+  let y22 = (v(outbp) + v(outbn)) / 2
   let cmloop = y12 * (y12 - y21) / (y11 * y22 - y12 * y12)
   let cmloop_mag = mag(cmloop)
   let cmloop_phase = 180 / pi * cph(cmloop)
@@ -138,9 +124,10 @@ foreach level 0 0.62 -0.62
   meas ac cmloop_fc_1 when cmloop_mag=1
   meas ac cmloop_phase_1 find cmloop_phase at=cmloop_fc_1
   let cmmargin = 180 + cmloop_phase_1
+  let cmmargin = cmmargin - 360 * floor((cmmargin + 180) / 360)
   set cmpm_1 = $&cmmargin
 
-  echo "stage 1 at {$level} V: margin $pm_1 deg at $fc_1 Hz, common mode $cmpm_1 deg, amplifier $gain_1 dB"
+  echo "stage 1 at $level V: margin $pm_1 deg at $fc_1 Hz, common mode $cmpm_1 deg, amplifier $gain_1 dB, output common mode $offset_1 mV from VCM"
   if $pm_1 < $pm_min
     set pm_min = $pm_1
   end
@@ -153,6 +140,9 @@ foreach level 0 0.62 -0.62
   if $fc_1 < $fc_min
     set fc_min = $fc_1
   end
+  if $offset_1 > $cmref_max
+    set cmref_max = $offset_1
+  end
 end
 
 echo "pm_deg = $pm_min"
@@ -160,5 +150,6 @@ echo "cm_pm_deg = $cm_min"
 echo "gain_db = $gain_min"
 let ugf = $fc_min / 1e6
 echo "ugf_mhz = $&ugf"
+echo "cm_offset_mv = $cmref_max"
 .endc
 .end

@@ -1,39 +1,38 @@
 mdac1 residue settling
 .option reltol=1e-4
 
-* supplies, references and bias
-VDD vdda 0 {vdd}
-VREFP refp_src 0 1.2
-RREFP refp_src refp 20
-VREFN refn_src 0 0.6
-RREFN refn_src refn 20
-VVCM vcm_src 0 0.9
-RVCM vcm_src vcm 20
-VVCMI vcmi_src 0 0.45
-RVCMI vcmi_src vcmi 20
-XCVCMI vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-IB1 ib1 0 20u
-IB2 ib2 0 20u
+.include $ROOT/benches/references.inc
+
+* stimulus timing
+.param period=100n edge=1n halfwidth={period/2-edge} decision=53.5n record={3*period+5n}
+
+* supply, references, ladder and bias
+VDD vdd_source 0 {vdd}
+RVDD vdd_source vdda 0.5
+XREF refp refn vcm vcmi ib1 ib2 ib3 ib4 ib5 ib6
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdda 0 bench_references
+RIB3 ib3 vdda 10k
+RIB4 ib4 vdda 10k
+RIB5 ib5 vdda 10k
+RIB6 ib6 vdda 10k
 RTAP tap vcm 1k
-VT6 t6 0 0.825
-VT10 t10 0 0.975
 
 * clock phases
-VCK ckin 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
+VCK ckin 0 pulse({vdd} 0 {period/2} {edge} {edge} {halfwidth} {period})
 RCK ckin clk 50
 XCLK clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdda 0 clkgen
 
 * input of +-0.58 V alternating each period, changing while stage one amplifies
-VINP inp_src 0 pulse(1.19 0.61 80n 1n 1n 99n 200n)
-VINN inn_src 0 pulse(0.61 1.19 80n 1n 1n 99n 200n)
+VINP inp_src 0 pulse(1.19 0.61 {0.8*period} {edge} {edge} {period-edge} {2*period})
+VINN inn_src 0 pulse(0.61 1.19 {0.8*period} {edge} {edge} {period-edge} {2*period})
 RINP inp_src inp 50
 RINN inn_src inn 50
 
 * decision D = +1 then -1, valid 1.5 ns after the comparators strobe
-VD d_src 0 pulse(0 {vdd} 53.5n 0.5n 0.5n 99.5n 200n)
+VD d_src 0 pulse(0 {vdd} {decision} 0.5n 0.5n {period-0.5n} {2*period})
 RD d_src d_in 50
 XBD d_in 0 0 vdda vdda d sky130_fd_sc_hd__buf_2
-VRDY rdy_src 0 pulse(0 {vdd} 53.5n 0.5n 0.5n 51n 100n)
+VRDY rdy_src 0 pulse(0 {vdd} {decision} 0.5n 0.5n {period/2+1n} {period})
 RRDY rdy_src rdy_in 50
 XBRDY rdy_in 0 0 vdda vdda rdy sky130_fd_sc_hd__buf_2
 XDEN ph2 rdy 0 0 vdda vdda den sky130_fd_sc_hd__and2_1
@@ -64,6 +63,8 @@ RSUM2P vcmi xnext.sump {rfix}
 RSUM2N vcmi xnext.sumn {rfix}
 .ic v(xdut.cmc)={cmc1} v(xnext.cmc)={cmc2} v(xnext.sump)={sum2p} v(xnext.sumn)={sum2n}
 
+.tran 20p {record} 0 100p
+
 .control
 op
 alterparam cmc1 = $&v(xdut.cmc)
@@ -73,7 +74,7 @@ alterparam sum2n = $&v(xnext.sumn)
 alterparam rfix = 1e18
 reset
 save outp outn ph1 ph2 ph2e vdda
-tran 20p 305n 0 100p
+run
 let vod = v(outp) - v(outn)
 let supply = v(vdda)[0]
 let mid = 0.5 * supply

@@ -38,11 +38,13 @@ XTAPFP TAPP BOTFP TAPSAMPLE TAPSAMPLEB VDDA VSSA tgate wn=12 wp=16
 XMTOPP SUMP PHSE VCMI VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * P side amplification
+* The NMOS to REFN has the PMOS's gate area, so the two inject equal and opposite
+* charge and a decision leaves no common-mode step on the bottom plates.
 XFBP BOTFP OUTP PHA PHAB VDDA VSSA tgate wn=8 wp=12
 XMREFAPH BOTAP DLONB REFP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMREFAPL BOTAP DLOFF REFN VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMREFAPL BOTAP DLOFF REFN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMREFBPH BOTBP DHONB REFP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMREFBPL BOTBP DHOFF REFN VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMREFBPL BOTBP DHOFF REFN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * N side capacitors, top plates on SUMN
 XCSAN SUMN BOTAN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -62,9 +64,9 @@ XMTOPN SUMN PHSE VCMI VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 * N side amplification
 XFBN BOTFN OUTN PHA PHAB VDDA VSSA tgate wn=8 wp=12
 XMREFANH BOTAN DLOFFB REFP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMREFANL BOTAN DLON REFN VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMREFANL BOTAN DLON REFN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMREFBNH BOTBN DHOFFB REFP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMREFBNL BOTBN DHON REFN VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMREFBNL BOTBN DHON REFN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * amplifier and common-mode feedback, refreshed while sampling
 XOTA SUMN SUMP OUTP OUTN CMC CMREF IBIAS VDDA VSSA ota s=1

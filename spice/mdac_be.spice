@@ -33,11 +33,13 @@ XINFP INP BOTFP SAMPLE SAMPLEB VDDA VSSA tgate wn=6 wp=8
 XMTOPP SUMP PHSE VCMI VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * P side amplification
+* The NMOS to REFN has the PMOS's gate area, so the two inject equal and opposite
+* charge and a decision leaves no common-mode step on the bottom plates.
 XFBP BOTFP OUTP PHA PHAB VDDA VSSA tgate wn=4 wp=6
 XMREFAPH BOTAP DLONB REFP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMREFAPL BOTAP DLOFF REFN VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMREFAPL BOTAP DLOFF REFN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMREFBPH BOTBP DHONB REFP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMREFBPL BOTBP DHOFF REFN VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMREFBPL BOTBP DHOFF REFN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * N side capacitors, top plates on SUMN
 XCSAN SUMN BOTAN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -54,9 +56,9 @@ XMTOPN SUMN PHSE VCMI VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * N side amplification
 XFBN BOTFN OUTN PHA PHAB VDDA VSSA tgate wn=4 wp=6
 XMREFANH BOTAN DLOFFB REFP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMREFANL BOTAN DLON REFN VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMREFANL BOTAN DLON REFN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMREFBNH BOTBN DHOFFB REFP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMREFBNL BOTBN DHON REFN VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMREFBNL BOTBN DHON REFN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * amplifier and common-mode feedback, refreshed while sampling
 XOTA SUMN SUMP OUTP OUTN CMC CMREF IBIAS VDDA VSSA ota s=0.5

@@ -7,7 +7,7 @@
 
 XLAD VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VSSA ladder
 XCLK CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDA VSSA clkgen
-XBIAS IREF IB1 IB2 IB3 IB4 IB5 IB6 VCMI VDDA VSSA bias
+XBIAS IREF VREFN IB1 IB2 IB3 IB4 IB5 IB6 VCMI VDDA VSSA bias
 
 * odd stages sample in PH1, even stages in PH2
 XS1 VINP VINN T6 T10 VREFP VREFN VCM VCMI CAL1 TNEG1 FORCE1 FH1 FL1
