@@ -48,7 +48,7 @@ XS4 s3p s3n t6 t10 vrefp vrefn vcm vcmi
 + ph2 ph2b ph2e ph2eb ph1 ph1b s4p s4n c4h c4l s4_ib vdda vssa stage_be wload=1
 
 .option klu
-.save v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) i(vib1) i(vib2) i(vib3) i(vib4) i(xref.viref) v(period)
+.save v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) i(vib1) i(vib2) i(vib3) i(vib4) v.xref.viref#branch v(period)
 .tran {step} {record}
 .control
 run
@@ -58,6 +58,6 @@ let cm1 = (v(s1p) + v(s1n)) / 2
 let cm2 = (v(s2p) + v(s2n)) / 2
 let cm3 = (v(s3p) + v(s3n)) / 2
 let cm4 = (v(s4p) + v(s4n)) / 2
-wrdata startup.txt cm1 cm2 cm3 cm4 i(vib1) i(vib2) i(vib3) i(vib4) i(xref.viref) v(period)
+wrdata startup.txt cm1 cm2 cm3 cm4 i(vib1) i(vib2) i(vib3) i(vib4) v.xref.viref#branch v(period)
 .endc
 .end
