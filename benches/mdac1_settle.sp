@@ -63,7 +63,7 @@ RSUM2P vcmi xnext.sump {rfix}
 RSUM2N vcmi xnext.sumn {rfix}
 .ic v(xdut.cmc)={cmc1} v(xnext.cmc)={cmc2} v(xnext.sump)={sum2p} v(xnext.sumn)={sum2n}
 
-.tran 20p {record} 0 100p
+.tran 0.2n {record} 0 0.4n
 
 .control
 op

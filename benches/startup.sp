@@ -5,9 +5,9 @@ startup of stages one to four with bias from a supply ramp
 .include $ROOT/spice/stage_be.spice
 
 * stimulus timing
-* The record runs 30 periods, so a settling instant within the 2 us limit still leaves
-* the 10 periods that the measurement needs after it.
-.param period=100n edge=1n ramp=200n record={30*period} step=0.5n
+* The record runs 21 periods, so a settling instant up to 1.1 us still leaves the
+* 10 periods that the measurement needs after it.
+.param period=100n edge=1n ramp=200n record={21*period} step=2n
 
 * supply ramp, clocks running from the start
 VVDDA vdda_source 0 pwl(0 0 {ramp} {vdd})
@@ -47,7 +47,10 @@ XS3 s2p s2n t6 t10 vrefp vrefn vcm vcmi
 XS4 s3p s3n t6 t10 vrefp vrefn vcm vcmi
 + ph2 ph2b ph2e ph2eb ph1 ph1b s4p s4n c4h c4l s4_ib vdda vssa stage_be wload=1
 
-.option klu
+* Tighten the charge tolerance from its 10 fC default, because the CMFB sense
+* capacitors hold tens of fC and a looser step left random 5 to 16 mV common-mode
+* steps at switch edges.
+.option klu chgtol=1e-15
 .save v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) i(vib1) i(vib2) i(vib3) i(vib4) v.xref.viref#branch v(period)
 .tran {step} {record}
 .control
