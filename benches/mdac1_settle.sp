@@ -20,7 +20,7 @@ RTAP tap vcm 1k
 * clock phases
 VCK ckin 0 pulse({vdd} 0 {period/2} {edge} {edge} {halfwidth} {period})
 RCK ckin clk 50
-XCLK clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdda 0 clkgen
+XCLK clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vdda 0 clkgen
 
 * input of +-0.58 V alternating each period, changing while stage one amplifies
 VINP inp_src 0 pulse(1.19 0.61 {0.8*period} {edge} {edge} {period-edge} {2*period})
@@ -47,8 +47,8 @@ XDUT inp inn tap tap lo hi refp refn vcm vcmi d d den
 * stage-two input: mdac1 sampling in PH2 and its comparators
 XNEXT outp outn tap tap lo hi refp refn vcm vcmi lo lo lo
 + ph2 ph2b ph2e ph2eb ph1 ph1b out2p out2n ib2 vdda 0 mdac1
-XCH outp outn t10 t6 ph2eb ch chb chr vdda 0 comp
-XCL outp outn t6 t10 ph2eb cl clb clr vdda 0 comp
+XCH outp outn t10 t6 vcm ph2eb ph2 ph2b ph1 ph1b ch chb chr vdda 0 comp
+XCL outp outn t6 t10 vcm ph2eb ph2 ph2b ph1 ph1b cl clb clr vdda 0 comp
 
 * The run starts with stage one sampling. Its CMC and the amplifying stage two's summing
 * nodes and CMC have no DC path. A first operating point ties them through RFIX to bench

@@ -27,7 +27,7 @@ RINN vcm vinn 50
 * references, ladder, bias and clocks
 XREF vrefp vrefn vcm vcmi ib1 ib2 ib3 ib4 ib5 ib6
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdda vssa bench_references
-XCLK clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdda vssa clkgen
+XCLK clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vdda vssa clkgen
 
 * bias current of each OTA, measured at its pin
 VIB1 s1_ib ib1 0
