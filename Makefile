@@ -4,7 +4,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/scrim_pipe.toml
 CORNERS  := tt ss_cold ff_hot
 
-.PHONY: test tcltest signoff converter ripple rtl blocks cpu-periods lock clean
+.PHONY: test tcltest layout signoff converter ripple rtl blocks cpu-periods lock clean
 
 # whole test: measurement code, then sign-off
 test: tcltest signoff
@@ -12,7 +12,11 @@ test: tcltest signoff
 tcltest:
 	tclsh tests/all.tcl
 
-signoff:
+# stage one's drawn MDAC, from its Magic script into build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mdac1.tcl
+
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 
 # refresh the copy of the locked limits (CI uses the committed copy)
