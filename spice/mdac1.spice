@@ -75,15 +75,4 @@ XSHORT OUTP OUTN PHS PHSB VDDA VSSA tgate wn=2 wp=3
 XCLP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w={max(wload,1)} l={max(wload,1)}
 XCLN OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w={max(wload,1)} l={max(wload,1)}
 
-* bottom-plate parasitics at 4 percent, wire estimates
-CBOTAP BOTAP VSSA 4f
-CBOTBP BOTBP VSSA 4f
-CBOTFP BOTFP VSSA 8f
-CWSUMP SUMP VSSA 5f
-CWOUTP OUTP VSSA 10f
-CBOTAN BOTAN VSSA 4f
-CBOTBN BOTBN VSSA 4f
-CBOTFN BOTFN VSSA 8f
-CWSUMN SUMN VSSA 5f
-CWOUTN OUTN VSSA 10f
 .ends
