@@ -394,13 +394,14 @@ foreach net {OUTP OUTN} {
     set x [expr {$x + 8.6}]
 }
 
-# routing channel: one metal3 track a net, the capacitor nets nearest the array
+# routing channel: one metal3 track a net, the capacitor nets nearest the array and
+# the two sides' bottom-plate nets apart, because their coupling loads the stage ahead
 set order {
     DL DLB DH DHB DLON DLONB DLOFF DLOFFB DHON DHONB DHOFF DHOFFB
     PHS PHSB PHSE PHA PHAB SAMPLE SAMPLEB TAPSAMPLE TAPSAMPLEB CAL CALB DEN
     VDDA VCM VCMI REFP REFN IBIAS VBN VBP VCASN VCASP NTRIODE PTRIODE
     CMC CMREF CBOTP CBOTN CTOPP CTOPN FOLDN FOLDP OTATOPN OTATOPP TAIL
-    INP INN TAPP TAPN VSSA BOTAP BOTAN BOTBP BOTBN BOTFP BOTFN
+    INP TAPP BOTAP BOTBP BOTFP VSSA BOTFN BOTBN BOTAN TAPN INN
     SHIELD GAP OUTN GAP SHIELD GAP OUTP GAP SHIELD GAP SUMN GAP SHIELD GAP SUMP GAP SHIELD
 }
 set chTop [expr {$lineY - 3.5}]
