@@ -25,7 +25,7 @@ XREF2a refp2a refn2a vcm2a vcmi2a ib2a_1 ib2a_2 ib2a_3 ib2a_4 ib2a_5 ib2a_6
 RINP2a inp2a vcm2a 50
 RINN2a inn2a vcm2a 50
 Xdut2a inp2a inn2a vcm2a vcm2a lo hi refp2a refn2a vcm2a vcmi2a lo hi hi
-+ lo hi lo hi hi lo out2ap out2an ib2a_1 vdda 0 mdac1 wload=1
++ lo hi lo hi hi lo out2ap out2an ib2a_1 vdda 0 mdac1
 Xnext2a out2ap out2an refp2a refn2a vcm2a vcmi2a lo lo lo
 + hi lo hi lo lo hi next2ap next2an ib2a_3 vdda 0 mdac_be
 XCH2a out2ap out2an t2a_10 t2a_6 vcm2a lo hi lo lo hi ch2a chb2a chr2a vdda 0 comp
@@ -43,7 +43,7 @@ XREF2b refp2b refn2b vcm2b vcmi2b ib2b_1 ib2b_2 ib2b_3 ib2b_4 ib2b_5 ib2b_6
 RINP2b inp2b vcm2b 50
 RINN2b inn2b vcm2b 50
 Xdut2b inp2b inn2b vcm2b vcm2b lo hi refp2b refn2b vcm2b vcmi2b lo hi hi
-+ lo hi lo hi hi lo out2bp out2bn ib2b_1 vdda 0 mdac1 wload=1
++ lo hi lo hi hi lo out2bp out2bn ib2b_1 vdda 0 mdac1
 Xnext2b out2bp out2bn refp2b refn2b vcm2b vcmi2b lo lo lo
 + hi lo hi lo lo hi next2bp next2bn ib2b_3 vdda 0 mdac_be
 XCH2b out2bp out2bn t2b_10 t2b_6 vcm2b lo hi lo lo hi ch2b chb2b chr2b vdda 0 comp

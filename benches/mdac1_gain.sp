@@ -14,7 +14,7 @@ IIREF vdda iref_src 10u
 RIREF vdda iref_src 1meg
 VIREF iref_src iref 0
 XLAD refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vssa ladder
-XBIAS iref ib1 ib2 ib3 ib4 ib5 ib6 vcmi vdda vssa bias
+XBIAS iref refn ib1 ib2 ib3 ib4 ib5 ib6 vcmi vdda vssa bias
 RIB3 ib3 vdda 10k
 RIB4 ib4 vdda 10k
 RIB5 ib5 vdda 10k
@@ -23,7 +23,7 @@ RIB6 ib6 vdda 10k
 * clock phases
 VCK ckin 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 RCK ckin clk 50
-XCLK clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdda vssa clkgen
+XCLK clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vdda vssa clkgen
 
 * input of +-0.12 V, inside the D = 0 band, alternating each period
 VINP inp_src 0 pulse(0.96 0.84 80n 1n 1n 99n 200n)
@@ -41,8 +41,8 @@ XDUT inp inn t6 t10 lo hi refp refn vcm vcmi hi lo ph2
 + ph1 ph1b ph1e ph1eb ph2 ph2b outp outn ib1 vdda vssa mdac1
 XNEXT outp outn t6 t10 lo hi refp refn vcm vcmi lo lo lo
 + ph2 ph2b ph2e ph2eb ph1 ph1b out2p out2n ib2 vdda vssa mdac1
-XCH outp outn t10 t6 ph2eb ch chb chr vdda vssa comp
-XCL outp outn t6 t10 ph2eb cl clb clr vdda vssa comp
+XCH outp outn t10 t6 vcm ph2eb ph2 ph2b ph1 ph1b ch chb chr vdda vssa comp
+XCL outp outn t6 t10 vcm ph2eb ph2 ph2b ph1 ph1b cl clb clr vdda vssa comp
 
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/bias.spice

@@ -24,7 +24,7 @@ XREFa refpa refna vcma vcmia iba1 iba2 iba3 iba4 iba5 iba6
 RINPa inpa vcma 50
 RINNa inna vcma 50
 Xduta inpa inna vcma vcma lo hi refpa refna vcma vcmia lo hi hi
-+ lo hi lo hi hi lo outap outan iba1 vdda 0 mdac1 wload=1
++ lo hi lo hi hi lo outap outan iba1 vdda 0 mdac1
 Xnexta outap outan vcma vcma lo hi refpa refna vcma vcmia lo lo lo
 + hi lo hi lo lo hi nextap nextan iba2 vdda 0 mdac1
 XCHa outap outan ta10 ta6 vcma lo hi lo lo hi cha chba chra vdda 0 comp
@@ -42,7 +42,7 @@ XREFb refpb refnb vcmb vcmib ibb1 ibb2 ibb3 ibb4 ibb5 ibb6
 RINPb inpb vcmb 50
 RINNb innb vcmb 50
 Xdutb inpb innb vcmb vcmb lo hi refpb refnb vcmb vcmib lo hi hi
-+ lo hi lo hi hi lo outbp outbn ibb1 vdda 0 mdac1 wload=1
++ lo hi lo hi hi lo outbp outbn ibb1 vdda 0 mdac1
 Xnextb outbp outbn vcmb vcmb lo hi refpb refnb vcmb vcmib lo lo lo
 + hi lo hi lo lo hi nextbp nextbn ibb2 vdda 0 mdac1
 XCHb outbp outbn tb10 tb6 vcmb lo hi lo lo hi chb chbb chrb vdda 0 comp

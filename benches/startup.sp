@@ -39,9 +39,9 @@ RIB6 ib6 vdda 10k
 
 * stages one to four, the fourth as the third's load
 XS1 vinp vinn t6 t10 vrefp vrefn vcm vcmi vssa vssa vssa vssa vssa
-+ ph1 ph1b ph1e ph1eb ph2 ph2b s1p s1n c1h c1l s1_ib vdda vssa stage_cal wload=1
++ ph1 ph1b ph1e ph1eb ph2 ph2b s1p s1n c1h c1l s1_ib vdda vssa stage_cal
 XS2 s1p s1n t6 t10 vrefp vrefn vcm vcmi vssa vssa vssa vssa vssa
-+ ph2 ph2b ph2e ph2eb ph1 ph1b s2p s2n c2h c2l s2_ib vdda vssa stage_cal wload=1
++ ph2 ph2b ph2e ph2eb ph1 ph1b s2p s2n c2h c2l s2_ib vdda vssa stage_cal
 XS3 s2p s2n t6 t10 vrefp vrefn vcm vcmi
 + ph1 ph1b ph1e ph1eb ph2 ph2b s3p s3n c3h c3l s3_ib vdda vssa stage_be wload=1
 XS4 s3p s3n t6 t10 vrefp vrefn vcm vcmi

@@ -23,10 +23,4 @@ XSBP BOTP OUTP PH2 PH2B VDDA VSSA tgate wn=0.42 wp=0.84
 XSBN BOTN OUTN PH2 PH2B VDDA VSSA tgate wn=0.42 wp=0.84
 XSTP TOPP PH2 CMC VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSTN TOPN PH2 CMC VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* bottom-plate parasitics, 4 percent
-CPSP OUTP VSSA {2f*s}
-CPSN OUTN VSSA {2f*s}
-CPRP BOTP VSSA {2f*s}
-CPRN BOTN VSSA {2f*s}
 .ends

@@ -1,5 +1,5 @@
 * flip-around MDAC, stages one and two
-.subckt mdac1 INP INN TAPP TAPN CAL CALB REFP REFN VCM VCMI DH DL DEN PHS PHSB PHSE PHSEB PHA PHAB OUTP OUTN IBIAS VDDA VSSA wload=1
+.subckt mdac1 INP INN TAPP TAPN CAL CALB REFP REFN VCM VCMI DH DL DEN PHS PHSB PHSE PHSEB PHA PHAB OUTP OUTN IBIAS VDDA VSSA
 
 * sampling enables, input or calibration tap
 XGIN PHS CALB VSSA VSSA VDDA VDDA SAMPLEB sky130_fd_sc_hd__nand2_4
@@ -73,8 +73,8 @@ XOTA SUMN SUMP OUTP OUTN CMC CMREF IBIAS VDDA VSSA ota s=1
 XCMFB OUTP OUTN VCM CMREF CMC PHS PHSB PHA PHAB VDDA VSSA cmfb s=1
 XSHORT OUTP OUTN PHS PHSB VDDA VSSA tgate wn=2 wp=3
 
-* load trim, one wload square per output
-XCLP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w={max(wload,1)} l={max(wload,1)}
-XCLN OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w={max(wload,1)} l={max(wload,1)}
+* load trim, the smallest MIM square per output
+XCLP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCLN OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 .ends

@@ -80,4 +80,13 @@ CBOTBN BOTBN VSSA 2f
 CBOTFN BOTFN VSSA 4f
 CWSUMN SUMN VSSA 2.5f
 CWOUTN OUTN VSSA 10f
+
+* OTA and CMFB wire estimates
+* They sit here, not in ota and cmfb, because stage one is drawn from those
+* cells and its extraction carries its own wiring. The estimates of the
+* OTA's inner nodes (2 to 3 fF at this size) are left out.
+CWCMC CMC VSSA 1f
+CWCMREF CMREF VSSA 1.5f
+CPSP OUTP VSSA 1f
+CPSN OUTN VSSA 1f
 .ends

@@ -118,15 +118,6 @@ XMCPD VCASP VCASP PTRIODE VDDA sky130_fd_pr__pfet_01v8_lvt w={19.2*s} l=1 nf=2
 XMCPT PTRIODE VCASP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={2.4*s} l=1
 + ad={0.29*2.4*s} as={0.29*2.4*s} pd={2*(2.4*s+0.29)} ps={2*(2.4*s+0.29)}
 
-* wire load estimate
-CWTAIL TAIL VSSA {5f*s}
-CWFOLDN FOLDN VSSA {4f*s}
-CWFOLDP FOLDP VSSA {4f*s}
-CWTOPN TOPN VSSA {3f*s}
-CWTOPP TOPP VSSA {3f*s}
-CWCMC CMC VSSA {2f*s}
-CWCMREF CMREF VSSA {3f*s}
-
 * operating point hints
 .nodeset v(CMREF)=0.73 v(RFOLD)=0.29 v(RTAIL)=1.05 v(RTOP)=1.53 v(TAIL)=1.05 v(FOLDN)=0.29 v(FOLDP)=0.29
 .ends

@@ -11,9 +11,9 @@ XBIAS IREF VREFN IB1 IB2 IB3 IB4 IB5 IB6 VCMI VDDA VSSA bias
 
 * odd stages sample in PH1, even stages in PH2
 XS1 VINP VINN T6 T10 VREFP VREFN VCM VCMI CAL1 TNEG1 FORCE1 FH1 FL1
-+ PH1 PH1B PH1E PH1EB PH2 PH2B S1P S1N C1H C1L IB1 VDDA VSSA stage_cal wload=1
++ PH1 PH1B PH1E PH1EB PH2 PH2B S1P S1N C1H C1L IB1 VDDA VSSA stage_cal
 XS2 S1P S1N T6 T10 VREFP VREFN VCM VCMI CAL2 TNEG2 FORCE2 FH2 FL2
-+ PH2 PH2B PH2E PH2EB PH1 PH1B S2P S2N C2H C2L IB2 VDDA VSSA stage_cal wload=1
++ PH2 PH2B PH2E PH2EB PH1 PH1B S2P S2N C2H C2L IB2 VDDA VSSA stage_cal
 XS3 S2P S2N T6 T10 VREFP VREFN VCM VCMI
 + PH1 PH1B PH1E PH1EB PH2 PH2B S3P S3N C3H C3L IB3 VDDA VSSA stage_be wload=1
 XS4 S3P S3N T6 T10 VREFP VREFN VCM VCMI

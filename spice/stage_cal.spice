@@ -1,7 +1,7 @@
 * Calibrated pipeline stage
 
 .subckt stage_cal INP INN T6 T10 REFP REFN VCM VCMI CAL TNEG FORCE FH FL
-+ PHS PHSB PHSE PHSEB PHA PHAB OUTP OUTN CH CL IBIAS VDDA VSSA wload=1
++ PHS PHSB PHSE PHSEB PHA PHAB OUTP OUTN CH CL IBIAS VDDA VSSA
 
 * sub-ADC at +-Vref/4, strobed as the sampling capacitors open
 XCH INP INN T10 T6 VCM PHSEB PHS PHSB PHA PHAB CH CHB RDYH VDDA VSSA comp
@@ -26,7 +26,7 @@ XML CL FLQ FORCEQ VSSA VSSA VDDA VDDA DL sky130_fd_sc_hd__mux2_1
 XDEN PHA RDYH RDYL VSSA VSSA VDDA VDDA DEN sky130_fd_sc_hd__and3_1
 
 XMDAC INP INN TAPP TAPN CAL CALB REFP REFN VCM VCMI DH DL DEN
-+ PHS PHSB PHSE PHSEB PHA PHAB OUTP OUTN IBIAS VDDA VSSA mdac1 wload={wload}
++ PHS PHSB PHSE PHSEB PHA PHAB OUTP OUTN IBIAS VDDA VSSA mdac1
 
 * wire estimates
 CWOP OUTP VSSA 10f
