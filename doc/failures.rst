@@ -151,3 +151,121 @@ corners or with supply ripple, and the flash bench needs a source impedance
 like stage six's before its threshold row can judge it. The design therefore
 keeps the netlists that the whole sign-off run tested, and ``sndr_typ`` stays
 open.
+
+Converter time step held at the print step
+------------------------------------------
+
+Three-period converter runs at tt with ``.option acct`` (commit 951bce5 with
+the flash strobe added) showed 282 accepted time points a period and 4,435
+Newton iterations in three periods. ngspice caps the step at the print step
+when no largest step is given, so ``.tran 0.5n`` put a point every 0.5 ns
+between clock edges, where nothing moves. A 2 ns cap gave 3,312 iterations,
+a 5 ns cap 3,221, and device bypass 3,243 at the 2 ns cap with less time in
+each load. The gear method took 5,339 and looser ``abstol`` and ``vntol``
+3,225. The deck now caps the step at 2 ns with bypass on. The rest is
+switching at the clock edges, which a smaller number of devices switching
+separately would cut further.
+
+Comparator threshold followed the input common mode
+---------------------------------------------------
+
+The first capacitor-input comparator tripped at 185.5, 169.7 and below
+154 mV for a 150 mV threshold at input common modes of VCM - 50 mV, VCM and
+VCM + 50 mV at ss_cold (comparator bench design runs before commit 1c9a563).
+The latch's kick at a decision landed on the floating gates and decayed
+through the input switches, whose resistance differs between T10 and T6 and
+moves with the common mode. A preamplifier behind the capacitors isolates the
+gates, and the spread fell to 0.5 to 1.5 mV at every corner (commit 1c9a563
+and the comparator bench since). Opening the input switches at the strobe
+instead cut the spread to 8.5 mV but moved the trip point to 96 mV, because
+their charge injection differs between 0.825 and 0.975 V and lands on a
+floating node.
+
+Comparator offset spread at ff_hot
+----------------------------------
+
+With a 2/0.5 um preamplifier pair and 1/0.5 um diode loads the offset sigma
+over 20 samples was 25 mV at ff_hot, so mean and 3 sigma reached -79.7 mV
+(mismatch run of commit 1c9a563). The preamplifier's gain was about 1 and
+its outputs sat 0.2 V below VDDA at ff_hot, which left the latch pair with
+little gain. A 4/1 um pair with 1/2 um loads lowers the outputs and brings
+the worst mean plus 3 sigma to 23.2 mV (ss_cold), 19.4 mV (tt) and 20.3 mV
+(ff_hot) over 20 samples each (comparator bench after commit 53e078a).
+
+Comparator delay cells slowed the converter
+-------------------------------------------
+
+The comparator first made its switch timing from CLK with four delay cells
+and five more standard cells, 46 devices of its 90, which cost 216 CPU-s for
+a 43-decision flash search at tt (design run before commit 4d9d953). Two
+long-channel inverters cut the comparator to 62 devices, but a three-period
+converter run at tt still took 4,485 Newton iterations against 3,243 with the
+first-cut comparator, on 13,890 equations against 10,391 (profiling run
+after commit 2433d9b), and a whole converter run was heading for about
+42 CPU-min. The comparator now takes its timing from the stage's own
+sampling and amplify phases, which never overlap, and has 44 devices.
+
+Common-mode steps in the start-up bench were numerical
+------------------------------------------------------
+
+The start-up bench settled at 2,347 ns at tt, 27 C, with 5 to 16 mV steps of
+the output common mode at random periods while every decision stayed the
+same. The steps moved to other periods when the time step changed (11, 18
+and 20 to 22 at 0.5 ns, 8, 15 and 23 at 2 ns), so they came from the
+simulation. ngspice's default charge tolerance of 10 fC lets the step
+integrate the channel charge of the CMFB switches onto their 25 to 50 fF
+plates wrongly. Minimum CMFB switches cut the steps to 8 mV, and
+``chgtol=1e-15`` in the start-up bench removed them: every corner and
+temperature then settles in 847 to 1,047 ns (start-up runs of commit
+209a23a). The converter keeps the default tolerance for its run time, so its
+output common modes may carry the same few-millivolt steps, which the
+differential signal does not see.
+
+Loop-bench operating points in gmin stepping
+--------------------------------------------
+
+With the real ``bias`` in the loop benches every operating point fell into
+gmin stepping, which took 48 s for one point at tt. Node sets in ``ota`` and
+``bias`` cured tt (13 s), but ss_cold still steps, and the loops bench costs
+about 340 CPU-s a run there (loops runs of commit 209a23a).
+
+Loop phase read a whole turn off
+--------------------------------
+
+The first loop bench on the real bias read common-mode margins of -281
+degrees. The DC chokes resonate near 100 Hz and the unwrapped phase gained a
+turn on the way up. Every margin is now taken modulo 360 degrees (loop runs
+since commit 0d38666).
+
+Stage one's drawn MDAC gained 5.6 percent too much
+--------------------------------------------------
+
+The first extraction of stage one gave a closed-loop gain of 2.112 (gain
+bench at tt on the first layout, before commit 67184e2). Adjacent routing
+tracks coupled OUTP to SUMN by 25 fF, which is positive feedback, and SUMP
+to SUMN by 28 fF. VSSA shields between the tracks gave 0.96%. Capacitor
+tracks next to the array, fingers joined under each device, dummies on
+VSSA and the top-plate switches in the OTA row gave 0.314%, and separate P
+and N bottom-plate tracks 0.251% (gain bench runs before commit 67184e2).
+
+Drawn stage one settles slower
+------------------------------
+
+The extraction adds about 106 fF to each summing node and 130 fF to each
+output, and loads stage two's sampling nodes with 110 to 140 fF a bottom
+plate net against the schematic's 4 to 8 fF. The loop's unity-gain
+frequency fell from 52.8 to 28.8 MHz and the worst settling time measured
+was 42.7 ns (ff_hot, 85 C) against the 45 ns limit (settling runs on the
+extraction of commit 9178da4, with the ideal VCMI of that time).
+
+Layout rule errors on the first drawing
+---------------------------------------
+
+Magic and KLayout found 392 and 29 metal1 spacing errors, because the NMOS
+via patches were placed from KLayout's bounding box, which includes
+0.125 um of implant, while Magic places a device by its own box. Tall PMOS
+devices sat more than 15 um from an n-tap (rule LU.3, 26 errors), and the
+1 um load-trim capacitors had their vias on the edge of their pads (met5.1,
+m5.3, m4.3). The offsets are now measured from the placement point, a second
+n-tap strip runs above the PMOS gates, and the vias sit inside their pads
+(DRC runs before commit 67184e2).
