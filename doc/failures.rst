@@ -196,14 +196,14 @@ Comparator delay cells slowed the converter
 -------------------------------------------
 
 The comparator first made its switch timing from CLK with four delay cells
-and five more standard cells, 46 devices of its 90, which cost 216 CPU-s for
+and five more standard cells, 46 of its 90 transistors, which cost 216 CPU-s for
 a 43-decision flash search at tt (design run before commit 4d9d953). Two
-long-channel inverters cut the comparator to 62 devices, but a three-period
+long-channel inverters cut the comparator to 62 transistors, but a three-period
 converter run at tt still took 4,485 Newton iterations against 3,243 with the
 first-cut comparator, on 13,890 equations against 10,391 (profiling run
 after commit 2433d9b), and a whole converter run was heading for about
 42 CPU-min. The comparator now takes its timing from the stage's own
-sampling and amplify phases, which never overlap, and has 44 devices.
+sampling and amplify phases, which never overlap, and has 44 transistors.
 
 Common-mode steps in the start-up bench were numerical
 ------------------------------------------------------
