@@ -1,7 +1,7 @@
 comparator offset, common-mode shift and delay at the +Vref/4 threshold
 
 .param supply={vdd}
-.param period=100n
+.param period=100n phase_edge=0.4n
 .param window=10n
 .param xstart=0.15
 
@@ -25,20 +25,21 @@ RCM vcm_s vcm 20
 * ladder
 XL refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 
-* clock at 10 MHz, rising half a period in
-VCK clk_s 0 PULSE(0 {supply} {period/2} 1n 1n {period/2-1n} {period})
+* strobe at 10 MHz, rising half a period in
+VCK clk_s 0 PULSE(0 {supply} {period/2} {phase_edge} {phase_edge} {period/2-phase_edge} {period})
 RCK clk_s clk 50
 
 * track and hold phases, as a stage's PHS and PHA
-* TRK falls half a nanosecond after the strobe and HLD follows a 1.4 ns gap,
-* as the clock generator gives them.
-VTK trk_s 0 PULSE({supply} 0 {period/2+0.5n} 0.3n 0.3n {period/2-0.8n} {period})
+* The strobe stands for PHSEB, so its edges are the clock generator's. TRK
+* falls 0.42 ns after it and HLD rises after a 1.4 ns gap. The gates are
+* released with HLD, as in the stages.
+VTK trk_s 0 PULSE({supply} 0 {period/2+0.42n} {phase_edge} {phase_edge} {period/2-0.42n-2*phase_edge} {period})
 RTK trk_s trk 50
-VTKB trkb_s 0 PULSE(0 {supply} {period/2+0.5n} 0.3n 0.3n {period/2-0.8n} {period})
+VTKB trkb_s 0 PULSE(0 {supply} {period/2+0.42n} {phase_edge} {phase_edge} {period/2-0.42n-2*phase_edge} {period})
 RTKB trkb_s trkb 50
-VHD hld_s 0 PULSE(0 {supply} {period/2+1.9n} 0.3n 0.3n {period/2-3.6n} {period})
+VHD hld_s 0 PULSE(0 {supply} {period/2+0.42n+phase_edge+1.4n} {phase_edge} {phase_edge} {period/2-3.6n} {period})
 RHD hld_s hld 50
-VHDB hldb_s 0 PULSE({supply} 0 {period/2+1.9n} 0.3n 0.3n {period/2-3.6n} {period})
+VHDB hldb_s 0 PULSE({supply} 0 {period/2+0.42n+phase_edge+1.4n} {phase_edge} {phase_edge} {period/2-3.6n} {period})
 RHDB hldb_s hldb 50
 
 * search the trip point
@@ -73,7 +74,7 @@ BIN in 0 V = v(cm) - 0.5*({xstart} + v(x) + v(step))
 RIN in inn 50
 
 * comparator at (T10, T6)
-XDUT inp inn t10 t6 vcm clk trk trkb hld hldb outp outn rdy vdda 0 comp
+XDUT inp inn t10 t6 vcm clk trk trkb hld hldb hld outp outn rdy vdda 0 comp
 
 * stage logic load
 XLP outp 0 0 vddl vddl outp_b sky130_fd_sc_hd__inv_1
@@ -159,13 +160,14 @@ if rdy_reset > vmid
   echo "error: RDY stayed high through reset"
   quit 1
 end
-let rise_ns = 1e9*(trise - rise_from - 0.5n)
-let fall_ns = 1e9*(tfall - fall_from - 0.5n)
+* measure from the strobe's mid-supply crossing, 0.2 ns into its edge
+let rise_ns = 1e9*(trise - rise_from - 0.2n)
+let fall_ns = 1e9*(tfall - fall_from - 0.2n)
 let delay_ns = rise_ns
 if fall_ns > rise_ns
   let delay_ns = fall_ns
 end
-let ready_ns = 1e9*(tready - rise_from - 0.5n)
+let ready_ns = 1e9*(tready - rise_from - 0.2n)
 let power_uw = -1e6*iavg*@vdd[dc]
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"

@@ -41,8 +41,8 @@ XDUT inp inn t6 t10 lo hi refp refn vcm vcmi hi lo ph2
 + ph1 ph1b ph1e ph1eb ph2 ph2b outp outn ib1 vdda vssa mdac1
 XNEXT outp outn t6 t10 lo hi refp refn vcm vcmi lo lo lo
 + ph2 ph2b ph2e ph2eb ph1 ph1b out2p out2n ib2 vdda vssa mdac1
-XCH outp outn t10 t6 vcm ph2eb ph2 ph2b ph1 ph1b ch chb chr vdda vssa comp
-XCL outp outn t6 t10 vcm ph2eb ph2 ph2b ph1 ph1b cl clb clr vdda vssa comp
+XCH outp outn t10 t6 vcm ph2eb ph2 ph2b ph1 ph1b ph1 ch chb chr vdda vssa comp
+XCL outp outn t6 t10 vcm ph2eb ph2 ph2b ph1 ph1b ph1 cl clb clr vdda vssa comp
 
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/bias.spice

@@ -47,8 +47,8 @@ XDUT inp inn tap tap lo hi refp refn vcm vcmi d d den
 * stage-two input: mdac1 sampling in PH2 and its comparators
 XNEXT outp outn tap tap lo hi refp refn vcm vcmi lo lo lo
 + ph2 ph2b ph2e ph2eb ph1 ph1b out2p out2n ib2 vdda 0 mdac1
-XCH outp outn t10 t6 vcm ph2eb ph2 ph2b ph1 ph1b ch chb chr vdda 0 comp
-XCL outp outn t6 t10 vcm ph2eb ph2 ph2b ph1 ph1b cl clb clr vdda 0 comp
+XCH outp outn t10 t6 vcm ph2eb ph2 ph2b ph1 ph1b ph1 ch chb chr vdda 0 comp
+XCL outp outn t6 t10 vcm ph2eb ph2 ph2b ph1 ph1b ph1 cl clb clr vdda 0 comp
 
 * The run starts with stage one sampling. Its CMC and the amplifying stage two's summing
 * nodes and CMC have no DC path. A first operating point ties them through RFIX to bench
@@ -76,6 +76,7 @@ reset
 save outp outn ph1 ph2 ph2e vdda
 run
 let vod = v(outp) - v(outn)
+wrdata residue.txt vod
 let supply = v(vdda)[0]
 let mid = 0.5 * supply
 let worst = 0

@@ -1,12 +1,14 @@
 * Capacitor-input StrongARM comparator
-.subckt comp INP INN REFP REFN VCM CLK TRK TRKB HLD HLDB OUTP OUTN RDY VDDA VSSA
+.subckt comp INP INN REFP REFN VCM CLK TRK TRKB HLD HLDB HLDE OUTP OUTN RDY VDDA VSSA
 
 * switch timing
 * The input sides follow INP and INN while TRK is high and sit on the
 * thresholds, with the gates on VCM, while HLD is high. The caller gives its
 * own sampling and amplify phases, which never overlap, so every transfer
 * breaks before it makes and the comparator adds no switching events of its
-* own. TRK falls half a nanosecond after the strobe.
+* own. TRK falls half a nanosecond after the strobe. HLDE, an early copy of
+* HLD, releases the gates before the thresholds let go of the input sides,
+* so the switches' charge does not reach the held threshold.
 
 * input capacitors
 * 50 fF keeps the load on the driving stage small. The bottom plate faces the
@@ -29,8 +31,8 @@ XSRN REFN HLD bn VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 
 XSRNP REFN HLDB bn VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate side to VCM
-XSLP VCM HLD gp VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSLN VCM HLD gn VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLP VCM HLDE gp VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLN VCM HLDE gn VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwgp gp VSSA 1f
 Cwgn gn VSSA 1f
 

@@ -16,7 +16,7 @@ XHNP HIGHN DITHB REFN VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 Cwn REFN VSSA 3f
 .ends flash_mux
 
-.subckt flash INP INN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VCM FS PH1 PH1B PH2 PH2B DITH
+.subckt flash INP INN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VCM FS PH1 PH1B PH2 PH2B PH2E DITH
 + F1 F2 F3 F4 F5 F6 F7 VDDA VSSA
 
 * retime the dither select
@@ -37,13 +37,13 @@ XM6 T12 T13 T4 T3 refp6 refn6 dith dithb VDDA VSSA flash_mux
 XM7 T14 T15 T2 T1 refp7 refn7 dith dithb VDDA VSSA flash_mux
 
 * comparators
-XC1 INP INN refp1 refn1 VCM FS PH1 PH1B PH2 PH2B F1 outn1 ready1 VDDA VSSA comp
-XC2 INP INN refp2 refn2 VCM FS PH1 PH1B PH2 PH2B F2 outn2 ready2 VDDA VSSA comp
-XC3 INP INN refp3 refn3 VCM FS PH1 PH1B PH2 PH2B F3 outn3 ready3 VDDA VSSA comp
-XC4 INP INN refp4 refn4 VCM FS PH1 PH1B PH2 PH2B F4 outn4 ready4 VDDA VSSA comp
-XC5 INP INN refp5 refn5 VCM FS PH1 PH1B PH2 PH2B F5 outn5 ready5 VDDA VSSA comp
-XC6 INP INN refp6 refn6 VCM FS PH1 PH1B PH2 PH2B F6 outn6 ready6 VDDA VSSA comp
-XC7 INP INN refp7 refn7 VCM FS PH1 PH1B PH2 PH2B F7 outn7 ready7 VDDA VSSA comp
+XC1 INP INN refp1 refn1 VCM FS PH1 PH1B PH2 PH2B PH2E F1 outn1 ready1 VDDA VSSA comp
+XC2 INP INN refp2 refn2 VCM FS PH1 PH1B PH2 PH2B PH2E F2 outn2 ready2 VDDA VSSA comp
+XC3 INP INN refp3 refn3 VCM FS PH1 PH1B PH2 PH2B PH2E F3 outn3 ready3 VDDA VSSA comp
+XC4 INP INN refp4 refn4 VCM FS PH1 PH1B PH2 PH2B PH2E F4 outn4 ready4 VDDA VSSA comp
+XC5 INP INN refp5 refn5 VCM FS PH1 PH1B PH2 PH2B PH2E F5 outn5 ready5 VDDA VSSA comp
+XC6 INP INN refp6 refn6 VCM FS PH1 PH1B PH2 PH2B PH2E F6 outn6 ready6 VDDA VSSA comp
+XC7 INP INN refp7 refn7 VCM FS PH1 PH1B PH2 PH2B PH2E F7 outn7 ready7 VDDA VSSA comp
 
 * input and clock routing
 Cwinp INP VSSA 10f

@@ -24,6 +24,6 @@ XS6 S5P S5N T6 T10 VREFP VREFN VCM VCMI
 + PH2 PH2B PH2E PH2EB PH1 PH1B S6P S6N C6H C6L IB6 VDDA VSSA stage_be wload=6
 
 * flash strobes on FS, ahead of stage six's release
-XFL S6P S6N T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VCM FS PH1 PH1B PH2 PH2B DITH
+XFL S6P S6N T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VCM FS PH1 PH1B PH2 PH2B PH2E DITH
 + F1 F2 F3 F4 F5 F6 F7 VDDA VSSA flash
 .ends scrim_pipe
