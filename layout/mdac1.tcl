@@ -6,13 +6,15 @@ set size {
     TGINF     {12 0.15 1}   TGINFP    {16 0.35 1}
     TGFB      {8 0.15 1}    TGFBP     {12 0.35 1}
     TGSHORT   {2 0.15 1}    TGSHORTP  {3 0.35 1}
-    TGCM      {2 0.15 1}    TGCMP     {3 0.35 1}
-    MTOP      {4 0.15 1}
-    MREFH     {8 0.35 1}    MREFL     {3 0.15 1}
+    TGCM      {0.42 0.15 1} TGCMP     {0.84 0.35 1}
+    MCMTOP    {0.42 0.15 1} MTOP      {4 0.15 1}
+    MREFH     {8 0.35 1}    MREFL     {8 0.35 1}
     MBIAS     {20 1 2}      MTAIL     {200 1 20}    MIN       {48 0.5 4}
     MSINK     {80 1 8}      MCM       {12 0.5 2}    MCASN     {48 1 4}
     MCASP     {96 1 8}      MTOPSRC   {120 1 8}     MBN       {20 1 2}
-    MBND      {14.6 1 2}    MREF      {10 1 2}      MREFD     {3 0.5 1}
+    MBND      {14.6 1 2}    MRTAIL    {25 1 2}      MRIN      {6 0.5 1}
+    MRSINK    {20 1 2}      MRCM      {3 0.5 1}     MRCASN    {12 1 2}
+    MRCASP    {24 1 2}      MRTOP     {30 1 2}
     MCN       {10 1 2}      MCND      {9.6 1 2}     MCNT      {1 1.5 1}
     MBPS      {7.3 1 2}     MBPD      {24 1 2}      MCPS      {7.3 1 2}
     MCPD      {19.2 1 2}    MCPT      {2.4 1 1}
@@ -178,7 +180,9 @@ proc alt {s d nf} {
 set otap [list \
     [list pfet_01v8_lvt MBIAS IBIAS [alt VDDA IBIAS 2]] \
     [list pfet_01v8_lvt MBN IBIAS [alt VDDA VBN 2]] \
-    [list pfet_01v8_lvt MREF IBIAS [alt VDDA CMREF 2]] \
+    [list pfet_01v8_lvt MRTAIL IBIAS [alt VDDA RTAIL 2]] \
+    [list pfet_01v8 MRTOP VBP [alt VDDA RTOP 2]] \
+    [list pfet_01v8_lvt MRCASP VCASP [alt RTOP CMREF 2]] \
     [list pfet_01v8_lvt MCN IBIAS [alt VDDA VCASN 2]] \
     [list pfet_01v8 MBPD VBP [alt VDDA VBP 2]] \
     [list pfet_01v8_lvt MCPT VCASP [alt VDDA PTRIODE 1]] \
@@ -209,7 +213,9 @@ set otan [list \
     [list nfet_01v8 MCASN VCASN [alt FOLDP OUTP 4]] \
     [list nfet_01v8 MSINK VBN [alt VSSA FOLDP 8]] \
     [list nfet_01v8 MBND VBN [alt VSSA VBN 2]] \
-    [list nfet_01v8 MREFD CMREF [alt VSSA CMREF 1]] \
+    [list nfet_01v8 MRSINK VBN [alt VSSA RFOLD 2]] \
+    [list nfet_01v8 MRCM CMREF [alt VSSA RFOLD 1]] \
+    [list nfet_01v8 MRCASN VCASN [alt RFOLD CMREF 2]] \
     [list nfet_01v8 MCND VCASN [alt NTRIODE VCASN 2]] \
     [list nfet_01v8 MCNT VCASN [alt VSSA NTRIODE 1]] \
     [list nfet_01v8 MBPS VBN [alt VSSA VBP 2]] \
@@ -217,8 +223,14 @@ set otan [list \
 ]
 lassign [group n VDDA $otap] x0 - h0
 lassign [group n TAIL $pair] - - h1
+# replica input devices in a well of their own on RTAIL, one on each summing node
+set rpair [list \
+    [list pfet_01v8_lvt MRIN SUMN {RFOLD RTAIL}] \
+    [list pfet_01v8_lvt MRIN SUMP {RTAIL RFOLD}] \
+]
+lassign [group n RTAIL $rpair] - - h3
 lassign [group p VSSA $otan] - x1 h2
-guard $x0 $x1 [expr {max($h0, $h1, $h2)}]
+guard $x0 $x1 [expr {max($h0, $h1, $h2, $h3)}]
 set cursor [expr {$cursor + 3.0}]
 
 # output switches and common-mode feedback inside their own guard ring
@@ -230,12 +242,15 @@ foreach side {P N} {
 }
 lappend cmfbn {nfet_01v8_lvt TGSHORT PHS {OUTP OUTN}}
 lappend cmfbp {pfet_01v8_lvt TGSHORTP PHSB {OUTP OUTN}}
+# refresh capacitors: tgates on the bottom plates, a lone NMOS on each top plate
 foreach {a b en enb} {
-    CBOTP VCM PHS PHSB   CBOTN VCM PHS PHSB   CTOPP CMREF PHS PHSB   CTOPN CMREF PHS PHSB
-    CBOTP OUTP PHA PHAB  CBOTN OUTN PHA PHAB  CTOPP CMC PHA PHAB     CTOPN CMC PHA PHAB
+    CBOTP VCM PHS PHSB   CBOTN VCM PHS PHSB   CBOTP OUTP PHA PHAB  CBOTN OUTN PHA PHAB
 } {
     lappend cmfbn [list nfet_01v8_lvt TGCM $en [list $a $b]]
     lappend cmfbp [list pfet_01v8_lvt TGCMP $enb [list $a $b]]
+}
+foreach {a b en} {CTOPP CMREF PHS   CTOPN CMREF PHS   CTOPP CMC PHA   CTOPN CMC PHA} {
+    lappend cmfbn [list nfet_01v8_lvt MCMTOP $en [list $a $b]]
 }
 lassign [group p VSSA $cmfbn] x0 - h0
 lassign [group n VDDA $cmfbp] - x1 h1
@@ -328,7 +343,7 @@ proc capunit {x y w top bottom} {
         drop $net $cx [expr {$mid - 0.8}]
     }
 }
-set capTop [expr {$lineY - 3.5 - 75 * $trackPitch - 3.0}]
+set capTop [expr {$lineY - 3.5 - 78 * $trackPitch - 3.0}]
 set units {
     SUMP BOTAP  SUMN BOTAN  SUMN BOTFN  SUMP BOTFP
     SUMP BOTFP  SUMN BOTFN  SUMN BOTBN  SUMP BOTBP
@@ -401,6 +416,7 @@ set order {
     PHS PHSB PHSE PHA PHAB SAMPLE SAMPLEB TAPSAMPLE TAPSAMPLEB CAL CALB DEN
     VDDA VCM VCMI REFP REFN IBIAS VBN VBP VCASN VCASP NTRIODE PTRIODE
     CMC CMREF CBOTP CBOTN CTOPP CTOPN FOLDN FOLDP OTATOPN OTATOPP TAIL
+    RTAIL RFOLD RTOP
     INP TAPP BOTAP BOTBP BOTFP VSSA BOTFN BOTBN BOTAN TAPN INN
     SHIELD GAP OUTN GAP SHIELD GAP OUTP GAP SHIELD GAP SUMN GAP SHIELD GAP SUMP GAP SHIELD
 }
