@@ -269,3 +269,22 @@ devices sat more than 15 um from an n-tap (rule LU.3, 26 errors), and the
 m5.3, m4.3). The offsets are now measured from the placement point, a second
 n-tap strip runs above the PMOS gates, and the vias sit inside their pads
 (DRC runs before commit 67184e2).
+
+Flash DITH input shorted to its retiming flop
+---------------------------------------------
+
+The first flash with a retimed DITH named the flop's output ``dith`` inside
+a subcircuit whose port is ``DITH``. SPICE node names are not case
+sensitive, so the flop drove its own input and fought the logic's driver.
+The flop's outputs are now ``dith_q`` and ``dith_qb`` (found while the flash
+grid bench was written, before commit 6c9967d's successor).
+
+Flash bench read every decision wrong
+-------------------------------------
+
+The first grid bench reported every comparator wrong at every decision,
+while the waveforms showed correct decisions. In ngspice's control language
+``let a = b > c`` redirects the output of ``let`` to a file named ``c``, so
+no comparison was made. The bench uses ``gt`` and ``lt`` (flash runs at
+tt, ss_cold and ff_hot after the fix: every threshold within 5 mV, no
+bubbles).

@@ -23,18 +23,18 @@ Cwn REFN VSSA 3f
 * The comparators take their thresholds while PH2 is high and hold them from
 * its fall, which comes just after the clock edge that moves DITH. The flop
 * moves the mux at the rise of FS instead, at the start of the precharge.
-XDF FS DITH VSSA VSSA VDDA VDDA dith dithb sky130_fd_sc_hd__dfxbp_1
+XDF FS DITH VSSA VSSA VDDA VDDA dith_q dith_qb sky130_fd_sc_hd__dfxbp_1
 
 * threshold mux
 * LVT gates, because the taps run from 0.64 to 1.16 V and at ss_cold
 * neither standard device of a gate conducts near mid-rail.
-XM1 T2 T3 T14 T13 refp1 refn1 dith dithb VDDA VSSA flash_mux
-XM2 T4 T5 T12 T11 refp2 refn2 dith dithb VDDA VSSA flash_mux
-XM3 T6 T7 T10 T9 refp3 refn3 dith dithb VDDA VSSA flash_mux
-XM4 T8 T9 T8 T7 refp4 refn4 dith dithb VDDA VSSA flash_mux
-XM5 T10 T11 T6 T5 refp5 refn5 dith dithb VDDA VSSA flash_mux
-XM6 T12 T13 T4 T3 refp6 refn6 dith dithb VDDA VSSA flash_mux
-XM7 T14 T15 T2 T1 refp7 refn7 dith dithb VDDA VSSA flash_mux
+XM1 T2 T3 T14 T13 refp1 refn1 dith_q dith_qb VDDA VSSA flash_mux
+XM2 T4 T5 T12 T11 refp2 refn2 dith_q dith_qb VDDA VSSA flash_mux
+XM3 T6 T7 T10 T9 refp3 refn3 dith_q dith_qb VDDA VSSA flash_mux
+XM4 T8 T9 T8 T7 refp4 refn4 dith_q dith_qb VDDA VSSA flash_mux
+XM5 T10 T11 T6 T5 refp5 refn5 dith_q dith_qb VDDA VSSA flash_mux
+XM6 T12 T13 T4 T3 refp6 refn6 dith_q dith_qb VDDA VSSA flash_mux
+XM7 T14 T15 T2 T1 refp7 refn7 dith_q dith_qb VDDA VSSA flash_mux
 
 * comparators
 XC1 INP INN refp1 refn1 VCM FS PH1 PH1B PH2 PH2B PH2E F1 outn1 ready1 VDDA VSSA comp
