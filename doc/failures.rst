@@ -277,7 +277,7 @@ The first flash with a retimed DITH named the flop's output ``dith`` inside
 a subcircuit whose port is ``DITH``. SPICE node names are not case
 sensitive, so the flop drove its own input and fought the logic's driver.
 The flop's outputs are now ``dith_q`` and ``dith_qb`` (found while the flash
-grid bench was written, before commit 6c9967d's successor).
+grid bench was written, fixed in commit 04f8919).
 
 Flash bench read every decision wrong
 -------------------------------------
