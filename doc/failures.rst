@@ -285,6 +285,6 @@ Flash bench read every decision wrong
 The first grid bench reported every comparator wrong at every decision,
 while the waveforms showed correct decisions. In ngspice's control language
 ``let a = b > c`` redirects the output of ``let`` to a file named ``c``, so
-no comparison was made. The bench uses ``gt`` and ``lt`` (flash runs at
+no comparison was made. The bench uses ``gt`` and ``lt`` (flash runs of commit 04f8919 at
 tt, ss_cold and ff_hot after the fix: every threshold within 5 mV, no
 bubbles).
