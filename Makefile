@@ -16,8 +16,13 @@ tcltest:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mdac1.tcl
 
+# every configuration in signoff/, the drawn cell first
 signoff: layout
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	for config in signoff/mdac1.toml $(CONFIG); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 # refresh the copy of the locked limits (CI uses the committed copy)
 lock:
