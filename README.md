@@ -96,11 +96,13 @@ which is what CI runs through `.ci/run`):
     make test
 
 `.ci/run` installs Tcl, make and rsync from Debian's packages when they are
-missing, but it only checks for ngspice, Icarus Verilog and `signoff`. The
+missing, but it only checks for ngspice, Icarus Verilog, Magic, Netgen,
+KLayout and `signoff`. The
 machine image carries ngspice 45 with its d_cosim glue for Icarus (`ivlng.so`,
 `ivlng.vpi`, `libvvp.so`) and Icarus 13, while Debian's packages are ngspice 44
 and Icarus 12 without that glue, so installing them would not give a working
-co-simulation. A missing tool stops CI with an error.
+co-simulation. Magic, Netgen and KLayout come with the machine image beside
+the PDK set-up that they read. A missing tool stops CI with an error.
 
 Other targets: `make ripple`, `make rtl`, `make blocks CORNER=ss_cold` (every
 block bench at one corner) and `make cpu-periods` (CPU time of a 10-period
