@@ -28,8 +28,15 @@ Xdut2a inp2a inn2a vcm2a vcm2a lo hi refp2a refn2a vcm2a vcmi2a lo hi hi
 + lo hi lo hi hi lo out2ap out2an ib2a_1 vdda 0 mdac1
 Xnext2a out2ap out2an refp2a refn2a vcm2a vcmi2a lo lo lo
 + hi lo hi lo lo hi next2ap next2an ib2a_3 vdda 0 mdac_be
+* The tracking comparators' gates have no DC path. 1 Gohm to VCM gives the
+* operating point one and meets the 50 fF input capacitor's reactance below
+* 5 kHz, far under the loops' crossovers.
 XCH2a out2ap out2an t2a_10 t2a_6 vcm2a lo hi lo lo hi lo ch2a chb2a chr2a vdda 0 comp
+RCH2aP xch2a.gp vcm2a 1g
+RCH2aN xch2a.gn vcm2a 1g
 XCL2a out2ap out2an t2a_6 t2a_10 vcm2a lo hi lo lo hi lo cl2a clb2a clr2a vdda 0 comp
+RCL2aP xcl2a.gp vcm2a 1g
+RCL2aN xcl2a.gn vcm2a 1g
 XTIEN2a xnext2a.cmc xnext2a.cmref next2ap next2an vcm2a loop_cmc_tie
 XTIE2a xdut2a.sump xdut2a.sumn xdut2a.cmc xdut2a.cmref out2ap out2an vcm2a vcmi2a target loop_ties
 RIB2a_2 ib2a_2 vdda 10k
@@ -47,7 +54,11 @@ Xdut2b inp2b inn2b vcm2b vcm2b lo hi refp2b refn2b vcm2b vcmi2b lo hi hi
 Xnext2b out2bp out2bn refp2b refn2b vcm2b vcmi2b lo lo lo
 + hi lo hi lo lo hi next2bp next2bn ib2b_3 vdda 0 mdac_be
 XCH2b out2bp out2bn t2b_10 t2b_6 vcm2b lo hi lo lo hi lo ch2b chb2b chr2b vdda 0 comp
+RCH2bP xch2b.gp vcm2b 1g
+RCH2bN xch2b.gn vcm2b 1g
 XCL2b out2bp out2bn t2b_6 t2b_10 vcm2b lo hi lo lo hi lo cl2b clb2b clr2b vdda 0 comp
+RCL2bP xcl2b.gp vcm2b 1g
+RCL2bN xcl2b.gn vcm2b 1g
 XTIEN2b xnext2b.cmc xnext2b.cmref next2bp next2bn vcm2b loop_cmc_tie
 XTIE2b xdut2b.sump xdut2b.sumn xdut2b.cmc xdut2b.cmref out2bp out2bn vcm2b vcmi2b target loop_ties
 RIB2b_2 ib2b_2 vdda 10k
@@ -72,7 +83,11 @@ Xdut3a inp3a inn3a refp3a refn3a vcm3a vcmi3a lo hi hi
 Xnext3a out3ap out3an refp3a refn3a vcm3a vcmi3a lo lo lo
 + hi lo hi lo lo hi next3ap next3an ib3a_4 vdda 0 mdac_be
 XCH3a out3ap out3an t3a_10 t3a_6 vcm3a lo hi lo lo hi lo ch3a chb3a chr3a vdda 0 comp
+RCH3aP xch3a.gp vcm3a 1g
+RCH3aN xch3a.gn vcm3a 1g
 XCL3a out3ap out3an t3a_6 t3a_10 vcm3a lo hi lo lo hi lo cl3a clb3a clr3a vdda 0 comp
+RCL3aP xcl3a.gp vcm3a 1g
+RCL3aN xcl3a.gn vcm3a 1g
 XTIEN3a xnext3a.cmc xnext3a.cmref next3ap next3an vcm3a loop_cmc_tie
 XTIE3a xdut3a.sump xdut3a.sumn xdut3a.cmc xdut3a.cmref out3ap out3an vcm3a vcmi3a target loop_ties
 RIB3a_1 ib3a_1 vdda 10k
@@ -90,7 +105,11 @@ Xdut3b inp3b inn3b refp3b refn3b vcm3b vcmi3b lo hi hi
 Xnext3b out3bp out3bn refp3b refn3b vcm3b vcmi3b lo lo lo
 + hi lo hi lo lo hi next3bp next3bn ib3b_4 vdda 0 mdac_be
 XCH3b out3bp out3bn t3b_10 t3b_6 vcm3b lo hi lo lo hi lo ch3b chb3b chr3b vdda 0 comp
+RCH3bP xch3b.gp vcm3b 1g
+RCH3bN xch3b.gn vcm3b 1g
 XCL3b out3bp out3bn t3b_6 t3b_10 vcm3b lo hi lo lo hi lo cl3b clb3b clr3b vdda 0 comp
+RCL3bP xcl3b.gp vcm3b 1g
+RCL3bN xcl3b.gn vcm3b 1g
 XTIEN3b xnext3b.cmc xnext3b.cmref next3bp next3bn vcm3b loop_cmc_tie
 XTIE3b xdut3b.sump xdut3b.sumn xdut3b.cmc xdut3b.cmref out3bp out3bn vcm3b vcmi3b target loop_ties
 RIB3b_1 ib3b_1 vdda 10k
@@ -113,12 +132,26 @@ RINN6a inn6a vcm6a 50
 Xdut6a inp6a inn6a refp6a refn6a vcm6a vcmi6a lo hi hi
 + lo hi lo hi hi lo out6ap out6an ib6a_5 vdda 0 mdac_be wload=6
 XF6a_1 out6ap out6an t6a_15 t6a_1 vcm6a lo hi lo lo hi lo f6a_1p f6a_1n f6a_1r vdda 0 comp
+RF6a_1P xf6a_1.gp vcm6a 1g
+RF6a_1N xf6a_1.gn vcm6a 1g
 XF6a_2 out6ap out6an t6a_13 t6a_3 vcm6a lo hi lo lo hi lo f6a_2p f6a_2n f6a_2r vdda 0 comp
+RF6a_2P xf6a_2.gp vcm6a 1g
+RF6a_2N xf6a_2.gn vcm6a 1g
 XF6a_3 out6ap out6an t6a_11 t6a_5 vcm6a lo hi lo lo hi lo f6a_3p f6a_3n f6a_3r vdda 0 comp
+RF6a_3P xf6a_3.gp vcm6a 1g
+RF6a_3N xf6a_3.gn vcm6a 1g
 XF6a_4 out6ap out6an t6a_9 t6a_7 vcm6a lo hi lo lo hi lo f6a_4p f6a_4n f6a_4r vdda 0 comp
+RF6a_4P xf6a_4.gp vcm6a 1g
+RF6a_4N xf6a_4.gn vcm6a 1g
 XF6a_5 out6ap out6an t6a_7 t6a_9 vcm6a lo hi lo lo hi lo f6a_5p f6a_5n f6a_5r vdda 0 comp
+RF6a_5P xf6a_5.gp vcm6a 1g
+RF6a_5N xf6a_5.gn vcm6a 1g
 XF6a_6 out6ap out6an t6a_5 t6a_11 vcm6a lo hi lo lo hi lo f6a_6p f6a_6n f6a_6r vdda 0 comp
+RF6a_6P xf6a_6.gp vcm6a 1g
+RF6a_6N xf6a_6.gn vcm6a 1g
 XF6a_7 out6ap out6an t6a_3 t6a_13 vcm6a lo hi lo lo hi lo f6a_7p f6a_7n f6a_7r vdda 0 comp
+RF6a_7P xf6a_7.gp vcm6a 1g
+RF6a_7N xf6a_7.gn vcm6a 1g
 XTIE6a xdut6a.sump xdut6a.sumn xdut6a.cmc xdut6a.cmref out6ap out6an vcm6a vcmi6a target loop_ties
 RIB6a_1 ib6a_1 vdda 10k
 RIB6a_2 ib6a_2 vdda 10k
@@ -134,12 +167,26 @@ RINN6b inn6b vcm6b 50
 Xdut6b inp6b inn6b refp6b refn6b vcm6b vcmi6b lo hi hi
 + lo hi lo hi hi lo out6bp out6bn ib6b_5 vdda 0 mdac_be wload=6
 XF6b_1 out6bp out6bn t6b_15 t6b_1 vcm6b lo hi lo lo hi lo f6b_1p f6b_1n f6b_1r vdda 0 comp
+RF6b_1P xf6b_1.gp vcm6b 1g
+RF6b_1N xf6b_1.gn vcm6b 1g
 XF6b_2 out6bp out6bn t6b_13 t6b_3 vcm6b lo hi lo lo hi lo f6b_2p f6b_2n f6b_2r vdda 0 comp
+RF6b_2P xf6b_2.gp vcm6b 1g
+RF6b_2N xf6b_2.gn vcm6b 1g
 XF6b_3 out6bp out6bn t6b_11 t6b_5 vcm6b lo hi lo lo hi lo f6b_3p f6b_3n f6b_3r vdda 0 comp
+RF6b_3P xf6b_3.gp vcm6b 1g
+RF6b_3N xf6b_3.gn vcm6b 1g
 XF6b_4 out6bp out6bn t6b_9 t6b_7 vcm6b lo hi lo lo hi lo f6b_4p f6b_4n f6b_4r vdda 0 comp
+RF6b_4P xf6b_4.gp vcm6b 1g
+RF6b_4N xf6b_4.gn vcm6b 1g
 XF6b_5 out6bp out6bn t6b_7 t6b_9 vcm6b lo hi lo lo hi lo f6b_5p f6b_5n f6b_5r vdda 0 comp
+RF6b_5P xf6b_5.gp vcm6b 1g
+RF6b_5N xf6b_5.gn vcm6b 1g
 XF6b_6 out6bp out6bn t6b_5 t6b_11 vcm6b lo hi lo lo hi lo f6b_6p f6b_6n f6b_6r vdda 0 comp
+RF6b_6P xf6b_6.gp vcm6b 1g
+RF6b_6N xf6b_6.gn vcm6b 1g
 XF6b_7 out6bp out6bn t6b_3 t6b_13 vcm6b lo hi lo lo hi lo f6b_7p f6b_7n f6b_7r vdda 0 comp
+RF6b_7P xf6b_7.gp vcm6b 1g
+RF6b_7N xf6b_7.gn vcm6b 1g
 XTIE6b xdut6b.sump xdut6b.sumn xdut6b.cmc xdut6b.cmref out6bp out6bn vcm6b vcmi6b target loop_ties
 RIB6b_1 ib6b_1 vdda 10k
 RIB6b_2 ib6b_2 vdda 10k

@@ -27,8 +27,15 @@ Xduta inpa inna vcma vcma lo hi refpa refna vcma vcmia lo hi hi
 + lo hi lo hi hi lo outap outan iba1 vdda 0 mdac1
 Xnexta outap outan vcma vcma lo hi refpa refna vcma vcmia lo lo lo
 + hi lo hi lo lo hi nextap nextan iba2 vdda 0 mdac1
+* The tracking comparators' gates have no DC path. 1 Gohm to VCM gives the
+* operating point one and meets the 50 fF input capacitor's reactance below
+* 5 kHz, far under the loops' crossovers.
 XCHa outap outan ta10 ta6 vcma lo hi lo lo hi lo cha chba chra vdda 0 comp
+RCHaP xcha.gp vcma 1g
+RCHaN xcha.gn vcma 1g
 XCLa outap outan ta6 ta10 vcma lo hi lo lo hi lo cla clba clra vdda 0 comp
+RCLaP xcla.gp vcma 1g
+RCLaN xcla.gn vcma 1g
 XTIEa xduta.sump xduta.sumn xduta.cmc xduta.cmref outap outan vcma vcmia target loop_ties
 XTIENa xnexta.cmc xnexta.cmref nextap nextan vcma loop_cmc_tie
 RIBa3 iba3 vdda 10k
@@ -46,7 +53,11 @@ Xdutb inpb innb vcmb vcmb lo hi refpb refnb vcmb vcmib lo hi hi
 Xnextb outbp outbn vcmb vcmb lo hi refpb refnb vcmb vcmib lo lo lo
 + hi lo hi lo lo hi nextbp nextbn ibb2 vdda 0 mdac1
 XCHb outbp outbn tb10 tb6 vcmb lo hi lo lo hi lo chb chbb chrb vdda 0 comp
+RCHbP xchb.gp vcmb 1g
+RCHbN xchb.gn vcmb 1g
 XCLb outbp outbn tb6 tb10 vcmb lo hi lo lo hi lo clb clbb clrb vdda 0 comp
+RCLbP xclb.gp vcmb 1g
+RCLbN xclb.gn vcmb 1g
 XTIEb xdutb.sump xdutb.sumn xdutb.cmc xdutb.cmref outbp outbn vcmb vcmib target loop_ties
 XTIENb xnextb.cmc xnextb.cmref nextbp nextbn vcmb loop_cmc_tie
 RIBb3 ibb3 vdda 10k
@@ -93,7 +104,9 @@ foreach level 0 0.62
   let loop = z12 * (z12 - z21) / (z11 * z22 - z12 * z12)
   let loop_mag = mag(loop)
   let loop_phase = 180 / pi * cph(loop)
-  wrdata loop_$level.txt loop_mag loop_phase
+  if $level = 0
+    wrdata loop.txt loop_mag loop_phase
+  end
   let ota_gain = mag((z12 - z21) / z11)
   let loop_phase_1 = -1000
   let ota_gain_1 = 1e-6

@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts spectrum.tcl]
 source [file join $root scripts waveform.tcl]
 
-set runs [file join $root build signoff]
+set runs [file join $root build runs]
 set out [file join $root doc]
 
 # run gnuplot on a script
@@ -27,7 +27,7 @@ proc read_file {path} {
 
 # output spectrum of the typical converter run
 proc spectrum_plot {runs out} {
-    set log [read_file [file join $runs scrim_pipe.sim.converter spec converter tt command.log]]
+    set log [read_file [file join [run_folder $runs conv_tt] command.log]]
     if {![regexp -line {^corrected codes: (.*)$} $log -> codes]} {
         error "the converter log has no corrected codes"
     }
@@ -53,8 +53,52 @@ plot '$data' using 1:2 with impulses linewidth 2 notitle"
     puts "wrote [file join $out spectrum_tt.png]"
 }
 
+# first run folder under a bench's spec folder
+proc run_folder {runs bench} {
+    set folders [lsort [glob -nocomplain -type d [file join $runs $bench spec * *]]]
+    if {[llength $folders] == 0} {
+        error "no run of $bench under $runs"
+    }
+    return [lindex $folders 0]
+}
+
+# stage one's loop gain and phase in the amplify phase
+proc loop_plot {runs out} {
+    set data [file join [run_folder $runs loop_tt] loop.txt]
+    read_file $data
+    gnuplot "set terminal pngcairo size 640,360 font ',10'
+set output '[file join $out loop_s1.png]'
+set title 'Stage one loop gain, extracted layout, tt, 27 C'
+set logscale x
+set format x '10^{%L}'
+set xlabel 'Frequency (Hz)'
+set ylabel 'Loop gain (dB)'
+set y2label 'Phase (deg)'
+set ytics nomirror
+set y2tics
+set grid
+plot '$data' using 1:(20*log10(\$2)) with lines linewidth 2 title 'gain', \\
+     '$data' using 3:4 axes x1y2 with lines linewidth 2 title 'phase'"
+    puts "wrote [file join $out loop_s1.png]"
+}
+
+# stage one's residue step in two amplify phases
+proc settling_plot {runs out} {
+    set data [file join [run_folder $runs settle_tt] residue.txt]
+    read_file $data
+    gnuplot "set terminal pngcairo size 640,360 font ',10'
+set output '[file join $out settling_s1.png]'
+set title 'Stage one residue, extracted layout, tt, 27 C'
+set xlabel 'Time (ns)'
+set ylabel 'Differential output (V)'
+set xrange \[140:320\]
+set grid
+plot '$data' using (\$1*1e9):2 with lines linewidth 2 notitle"
+    puts "wrote [file join $out settling_s1.png]"
+}
+
 # plot what the runs hold
-foreach plot [expr {$argc ? $argv : {spectrum}}] {
+foreach plot [expr {$argc ? $argv : {spectrum loop settling}}] {
     puts "plotting $plot"
     ${plot}_plot $runs $out
 }
