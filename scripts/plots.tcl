@@ -5,13 +5,22 @@ source [file join $root scripts spectrum.tcl]
 source [file join $root scripts waveform.tcl]
 
 set runs [file join $root build runs]
+
+# the view that the stage-one runs simulated, named in the titles
+set view [expr {[info exists env(SCRIM_VIEW)] ? $env(SCRIM_VIEW) : "schematic"}]
 set out [file join $root doc]
 
-# run gnuplot on a script
-proc gnuplot {script} {
+# write one small PNG with gnuplot
+proc png {path title settings} {
+    set script "set terminal pngcairo size 640,360 font ',10'
+set output '$path'
+set title '$title'
+set grid
+$settings"
     if {[catch {exec gnuplot << $script 2>@1} message]} {
         error "gnuplot failed: $message"
     }
+    puts "wrote $path"
 }
 
 # read one bench log
@@ -42,15 +51,11 @@ proc spectrum_plot {runs out} {
         puts $channel "[expr {$bin * 10.0 / $count}] [expr {10.0 * log10($power / $peak)}]"
     }
     close $channel
-    gnuplot "set terminal pngcairo size 640,360 font ',10'
-set output '[file join $out spectrum_tt.png]'
-set title 'Output spectrum at tt, 64 samples, SNDR $sndr dB'
+    png [file join $out spectrum_tt.png] "Output spectrum at tt, 64 samples, SNDR $sndr dB" "
 set xlabel 'Frequency (MHz)'
 set ylabel 'Power (dBc)'
 set yrange \[-80:5\]
-set grid
 plot '$data' using 1:2 with impulses linewidth 2 notitle"
-    puts "wrote [file join $out spectrum_tt.png]"
 }
 
 # first run folder under a bench's spec folder
@@ -66,9 +71,7 @@ proc run_folder {runs bench} {
 proc loop_plot {runs out} {
     set data [file join [run_folder $runs loop_tt] loop.txt]
     read_file $data
-    gnuplot "set terminal pngcairo size 640,360 font ',10'
-set output '[file join $out loop_s1.png]'
-set title 'Stage one loop gain, extracted layout, tt, 27 C'
+    png [file join $out loop_s1.png] "Stage one loop gain, $::view, tt, 27 C" "
 set logscale x
 set format x '10^{%L}'
 set xlabel 'Frequency (Hz)'
@@ -76,25 +79,19 @@ set ylabel 'Loop gain (dB)'
 set y2label 'Phase (deg)'
 set ytics nomirror
 set y2tics
-set grid
 plot '$data' using 1:(20*log10(\$2)) with lines linewidth 2 title 'gain', \\
      '$data' using 3:4 axes x1y2 with lines linewidth 2 title 'phase'"
-    puts "wrote [file join $out loop_s1.png]"
 }
 
 # stage one's residue step in two amplify phases
 proc settling_plot {runs out} {
     set data [file join [run_folder $runs settle_tt] residue.txt]
     read_file $data
-    gnuplot "set terminal pngcairo size 640,360 font ',10'
-set output '[file join $out settling_s1.png]'
-set title 'Stage one residue, extracted layout, tt, 27 C'
+    png [file join $out settling_s1.png] "Stage one residue, $::view, tt, 27 C" "
 set xlabel 'Time (ns)'
 set ylabel 'Differential output (V)'
 set xrange \[140:320\]
-set grid
 plot '$data' using (\$1*1e9):2 with lines linewidth 2 notitle"
-    puts "wrote [file join $out settling_s1.png]"
 }
 
 # plot what the runs hold
