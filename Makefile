@@ -4,7 +4,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/scrim_pipe.toml
 CORNERS  := tt ss_cold ff_hot
 
-.PHONY: test tcltest layout signoff converter ripple rtl blocks crossed cpu-periods lock clean
+.PHONY: test tcltest layout signoff converter ripple rtl blocks crossed plots cpu-periods lock clean
 
 # whole test: measurement code, then sign-off
 test: tcltest signoff
@@ -53,6 +53,14 @@ CROSSED_BENCHES := switch_ron bias clkgen comp flash mdac1_settle mdac1_loop loo
 crossed:
 	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) \
 	    --corner ss_hv,ff_lv,ss_rc_low,ff_rc_high --at temp=-40,85 --samples 0 -j 6 --out build/crossed
+
+# datasheet plots from typical runs, and the layout picture
+plots: layout
+	$(SIGNOFF) sim $(CONFIG) converter --corner tt --out build/runs/conv_tt
+	$(SIGNOFF) sim $(CONFIG) mdac1_loop --corner tt --at temp=27 --out build/runs/loop_tt
+	$(SIGNOFF) sim $(CONFIG) mdac1_settle --corner tt --at temp=27 --out build/runs/settle_tt
+	tclsh scripts/plots.tcl
+	$(PYTHON_EXE) doc/layout_png.py
 
 # CPU time of a 10-period converter run at each corner
 cpu-periods:

@@ -19,7 +19,7 @@ after that correction.
  | aligned codes (DOUT, DVALID)   TEST    forced codes, tap sign, DITH, CALDONE     |
  +---------------------------------------------------------------------------------+
  LADDER: 16 x res_high_po between VREFP and VREFN, thresholds, dither set, +-Vref/4 taps
- CLKGEN: PH1, PH2 with early phases    BIAS: IB1..IB6 from IREF, VCMI
+ CLKGEN: PH1, PH2 with early phases, flash strobe FS    BIAS: IB1..IB6 from IREF, VCMI from VREFN
 ```
 
 ## Results
@@ -180,5 +180,6 @@ Open items, unmet rows and parts not built yet are listed in
 | `model/` | real-number SystemVerilog model of the analog core |
 | `scripts/` | Tcl correction, spectrum, waveform and power code |
 | `tests/` | tcltest files, the logic testbench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failure notes |
+| `layout/` | Magic Tcl script that draws stage one's MDAC from the PDK's device generators |
+| `signoff/` | sign-off configurations (the converter's and the drawn cell's), the locked limits and the pending list |
+| `doc/` | design review table, design failure notes and the plots, made by `scripts/plots.tcl` and `doc/layout_png.py` |
