@@ -149,14 +149,18 @@ Changes to the plan
 The blocks keep the plan's structure. These interfaces differ from its block
 table, each for the reason given.
 
-* ``comp`` has two more ports than the plan's first list: RDY, high once the
-  latch has resolved, and VCM, the fixed bias of the gate sides of its input
-  capacitors. The stage closes its reference switches on PHA and both
-  comparators' RDY, which is the plan's rule that the DAC switches close only
-  after both comparators have resolved. The comparator's switch timing is
-  made inside the cell from CLK by two long-channel inverters (cases R1 to
-  R4 were worked on this change).
-* ``flash`` takes VCM and a single DITH, which it retimes on FS.
+* ``comp`` has seven more ports than the plan's list: RDY, high once the
+  latch has resolved; VCM, the fixed bias of the gate sides of its input
+  capacitors; and the track and hold phases TRK, TRKB, HLD and HLDB with
+  HLDE, an early copy of HLD that releases the gates first. The stage closes
+  its reference switches on PHA and both comparators' RDY, which is the plan's
+  rule that the DAC switches close only after both comparators have resolved.
+  A stage comparator tracks on its stage's PHS and holds on PHA, and the flash
+  tracks on PH1 and holds on PH2 with PH2E. An earlier cut made this timing
+  inside the cell and cost the converter run about 40% more time (cases R1
+  to R7 were worked on these changes).
+* ``flash`` takes VCM, PH1, PH1B, PH2, PH2B and PH2E, and a single DITH,
+  which it retimes on FS.
 * ``ota`` makes CMREF itself, from a replica of one OTA half circuit, so
   CMREF tracks the OTA over corners. ``mdac1`` and ``mdac_be`` therefore have
   no CMREF port.
@@ -323,3 +327,34 @@ Review of the changed comparator and flash strobe
        change: 4,435 Newton iterations at the 0.5 ns cap, 3,312 at 2 ns and
        3,221 at 5 ns.
      - ``make cpu-periods``.
+   * - R5
+     - When the comparator took its timing from the stage phases, the flash
+       testbench still had the old ports and stopped on its first line, so
+       nothing measured the flash's new timing.
+     - serious
+     - The flash bench was rewritten with the clock generator's phase timing
+       and a source like stage six's output.
+     - ``flash`` rows ``flash_thresholds`` and ``flash_bubbles`` at every
+       corner.
+   * - R6
+     - The gate switches and the threshold switches opened on the same PH2
+       edge, so the threshold switches' charge could reach the held threshold
+       before the gates froze (an estimated 3 to 15 mV at the outer flash
+       comparators).
+     - moderate
+     - The gates are released on HLDE, which is PH2E in the flash. The stage
+       comparators release them on PHA, because a few millivolts are far
+       inside their +-Vref/4 redundancy.
+     - ``flash`` bench (every threshold within 5 mV).
+   * - R7
+     - The comparator bench's strobe had 1 ns edges and its TRK fell 0.15 ns
+       after the strobe's mid-point, which matches neither use.
+     - minor
+     - The bench uses the clock generator's 0.4 ns edges and lets TRK fall
+       0.42 ns after the strobe, as PHS does in a stage.
+     - ``comp`` bench rows.
+
+The last reading also noted that the preamplifier's time constant (an
+estimated 8 to 14 ns) leaves the outer flash comparators recovering from
+saturation at the start of each PH1. No bench measures this on its own. The
+converter runs cover it through their SNDR.
