@@ -288,3 +288,21 @@ while the waveforms showed correct decisions. In ngspice's control language
 no comparison was made. The bench uses ``gt`` and ``lt`` (flash runs of commit 04f8919 at
 tt, ss_cold and ff_hot after the fix: every threshold within 5 mV, no
 bubbles).
+
+Converter fails at ff_hot
+-------------------------
+
+The converter runs of commit f74a189 gave 48.21 dB at tt, 48.86 dB at
+ss_cold and 45.61 dB with supply ripple, but 14.94 dB at ff_hot, with
+uncorrected codes just as bad and stage-one decisions wrong by more than the
+redundancy. A 10-period run at ff_hot with stage one's comparator nodes saved
+showed the preamplifier outputs at 2.4 to 2.5 V, above the 1.9 V supply,
+through most of the track phase. While CLK is low the StrongARM's tail rises
+to about 1.87 V and pumps the input-pair gates, which are the preamplifier
+outputs, up through their gate capacitance. Each output then has only the
+85 nA of its half of the preamplifier to pull it back, so it stays high for
+well over 100 ns and the preamplifier no longer passes the input to the
+latch. The comparator bench did not show this, so its run ends in a state
+that the converter does not reach. The fix to try next is about ten times
+the preamplifier current, with loads scaled to keep the output level, within
+the comparator's 5.3 uW; ``sndr_corners`` stays open until then.
