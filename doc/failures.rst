@@ -306,3 +306,11 @@ latch. The comparator bench did not show this, so its run ends in a state
 that the converter does not reach. The fix to try next is about ten times
 the preamplifier current, with loads scaled to keep the output level, within
 the comparator's 5.3 uW; ``sndr_corners`` stays open until then.
+
+A second attempt at ff_hot, with five times the preamplifier's tail current
+(w = 2.1 um) and 2.5/1 um loads, met the comparator bench's nominal rows at
+tt and ss_cold but gave 1.58 dB at ff_hot (converter run on that change,
+not committed). The preamplifier current alone is not the cause. The input
+pair of the latch acts as a source follower into the floating tail during
+reset, so it bootstraps its own gates, and the next step is to break that
+loop (a clamp on the preamplifier outputs, or a tail held during reset).

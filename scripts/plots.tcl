@@ -55,7 +55,7 @@ proc spectrum_plot {runs out} {
 set xlabel 'Frequency (MHz)'
 set ylabel 'Power (dBc)'
 set yrange \[-80:5\]
-plot '$data' using 1:2 with impulses linewidth 2 notitle"
+plot '$data' using 1:(-80):(0):(\$2+80) with vectors nohead linewidth 2 notitle"
 }
 
 # first run folder under a bench's spec folder

@@ -24,59 +24,97 @@ after that correction.
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in
-the whole sign-off run (`make test` in a clean clone) of commit a3a3bcc on
-2026-12-20, which took 3,027 s of wall time on 8 cores. The worst value over
+The figures below come from `signoff sim` runs of the schematics at commit
+f74a189 and later on 2026-12-20 (converter and supply ripple: runs of
+f74a189; comparator: runs of 6517ce8; flash: runs of 04f8919; loops,
+settling, start-up, clock, bias and switches: runs of f74a189), which the whole
+sign-off run repeats. Stage one's drawn layout is signed off on its own in
+`signoff/mdac1.toml`, and its rows name the extraction. The worst value over
 corners (and temperatures, where a row has them) is given. Rows marked open
 are on `signoff/pending` with their reasons.
 
-| Row | Limit | Result | Worst at | Status |
-| --- | --- | --- | --- | --- |
-| sndr_typ, calibrated SNDR | >= 46 dB | 45.35 dB | tt | open |
-| sndr_corners | >= 43 dB | 43.46 dB (45.50 at ff_hot) | ss_cold | met |
-| sndr_ripple, 50 mV at 2.5 MHz on VDDA | >= 44 dB | 44.97 dB | tt | met |
-| power, every supply and reference | <= 12 mW | 3.29 mW | tt | met |
-| settle_s1, stage one residue to 0.1% | <= 45 ns | 24.5 ns | ss_cold, 85 C | met on the schematic |
-| pm_s1, stage one loop | >= 60 deg | 83.4 deg | ff_hot, -40 C | met on the schematic |
-| cm_pm_s1, stage one CMFB loop | >= 45 deg | 75.4 deg | ff_hot, -40 C | met on the schematic |
-| pm_loops, stages two, three and six | >= 60 deg | 75.6 deg | ss_cold, -40 C | met |
-| cm_pm_loops | >= 45 deg | 71.3 deg | ss_cold, -40 C | met |
-| startup, common mode within 10 mV | <= 2000 ns | 2847 ns | ff_hot, -40 C | open |
-| comp_offset, mean and 3 sigma of 20 samples | +-50 mV | -30.8 mV | ss_cold | met |
-| rtl_bench, logic testbench failures | 0 | 0 (one listed miss) | Icarus | met |
-| rtl_reset, unknown bits after reset | 0 | 0 | Icarus | met |
-| model_agreement, inl, cal_recovery | | not built | | open |
-| flow_route, flow_antenna, flow_setup, flow_hold | | not built | | open |
+| Row | Limit | Result | Worst at | Source | Status |
+| --- | --- | --- | --- | --- | --- |
+| sndr_typ, calibrated SNDR | >= 46 dB | 48.21 dB (margin 2.2 dB) | tt | schematic | met |
+| sndr_corners | >= 43 dB | 14.94 dB (48.21 at tt, 48.86 at ss_cold) | ff_hot | schematic | open |
+| sndr_ripple, 50 mV at 2.5 MHz on VDDA | >= 44 dB | 45.61 dB (margin 1.6 dB) | tt | schematic | met |
+| power, every supply and reference | <= 12 mW | 3.58 mW | tt | schematic | met |
+| settle_s1, stage one residue to 0.1% | <= 45 ns | 25.9 ns | ss_cold, 85 C | schematic | met |
+| settle_s1 on the extraction | <= 45 ns | 40.1 ns | tt, 27 C (only point run) | extraction | not judged |
+| gain_s1, stage one closed-loop gain shortfall | 0 to 0.5 % | 0.444 % | ff_hot | extraction | met |
+| pm_s1, stage one loop | >= 60 deg | 84.1 deg | ff_hot, -40 C | schematic | met |
+| cm_pm_s1, stage one CMFB loop | >= 45 deg | 74.9 deg | ss_cold, -40 C | schematic | met |
+| pm_loops, stages two, three and six | >= 60 deg | 81.0 deg | ss_cold, -40 C | schematic | met |
+| cm_pm_loops | >= 45 deg | 72.3 deg | ss_cold, -40 C | schematic | met |
+| startup, common mode within 10 mV | <= 2000 ns | 1047 ns | ss_cold, -40 C | schematic | met |
+| comp_offset, mean and 3 sigma of 20 samples | +-50 mV | -22.8 mV | ss_cold | schematic | met |
+| rtl_bench, logic testbench failures | 0 | 0 (two listed misses) | Icarus | logic | met |
+| rtl_reset, unknown bits after reset | 0 | 0 | Icarus | logic | met |
+| model_agreement, inl, cal_recovery | | not built | | | open |
+| flow_route, flow_antenna, flow_setup, flow_hold | | not built | | | open |
 
-The project's own rows, all from the same run:
+The drawn stage one has no DRC error, matches its schematic in LVS (174
+devices, 24 ports) and covers 45,191 um^2 (`signoff run signoff/mdac1.toml`,
+commit 68f58eb).
+
+The project's own rows, from the same runs:
 
 | Row | Limit | Result | Status |
 | --- | --- | --- | --- |
 | switch_ron, input and calibration gates | <= 2500 ohm | 1980 ohm (ss_cold, -40 C) | met |
-| clk_nonoverlap / clk_early_lead / clk_early_lag | >= 1 / >= 0.3 / <= 0.8 ns | 1.42 / 0.42 / 0.53 ns | met |
-| clk_high / clk_edge / clk_skew | >= 47 / <= 0.5 / <= 0.1 ns | 47.7 / 0.41 / 0.065 ns | met |
-| bias_error / bias_vcmi / bias_power | <= 5 % / 0.40 to 0.50 V / <= 100 uA | 0.98 % / 0.424 to 0.475 V / 47.6 uA | met |
-| startup_cm / startup_bias | <= 50 mV / <= 5 % | 55.8 mV (tt, 85 C) / 0.95 % | open / met |
-| comp_delay / comp_ready / comp_power | <= 1 ns / <= 1 ns / <= 5.3 uW | 0.73 / 0.51 ns / 1.61 uW | met |
-| flash_thresholds / flash_bubbles | <= 15 mV / 0 | 10.0 mV / 0 | met |
+| clk_nonoverlap / clk_early_lead / clk_early_lag | >= 1 / >= 0.3 / <= 0.8 ns | 1.44 / 0.43 / 0.54 ns | met |
+| clk_high / clk_edge / clk_skew | >= 47 / <= 0.5 / <= 0.1 ns | 47.5 / 0.41 / 0.065 ns | met |
+| clk_flash_lead, FS before PH1 falls | >= 1 ns | 1.39 ns (ff_hot) | met |
+| bias_error / bias_vcmi / bias_power | <= 5 % / 0.40 to 0.50 V / <= 100 uA | 0.98 % / 0.449 to 0.450 V / 79.1 uA | met |
+| bias_vcmi_ripple, VCMI with 50 mV at 2.5 MHz on VDDA | <= 1.2 mV | 0.70 mV | met |
+| vcmi_pm, VCMI buffer loop | >= 60 deg | 70.8 deg (ff_hot, -40 C) | met |
+| startup_cm / startup_bias | <= 50 mV / <= 5 % | 14.4 mV / 0.96 % (ss_cold, -40 C) | met |
+| comp_delay / comp_ready / comp_power / comp_cm_shift | <= 1 ns / <= 1 ns / <= 5.3 uW / <= 5 mV | 0.75 / 0.52 ns / 2.06 uW / 0.5 mV | met |
+| flash_thresholds / flash_bubbles | <= 15 mV / 0 | within 5 mV / 0 | met |
 
 The four stage weights from the sequencer (W1(+1), W1(-1), W2(+1), W2(-1)),
-in LSB9, were 128, -128, 64 and -64 at tt, 128.5, -129, 64.5 and -64 at
-ss_cold, and 127, -127.5, 63.5 and -64 at ff_hot. The planted fault `tests/faults/clkgen_early_swapped.patch` was caught
-by clk_early_lead at every corner.
+in LSB9, were 127.5, -127.5, 64 and -64 at tt and 127, -127.5, 63.5 and -64
+at ss_cold. The planted faults are caught: the swapped early clock driver
+(`tests/faults/clkgen_early_swapped.patch`) by clk_early_lead, and one of
+stage one's feedback capacitor units drawn as a sampling unit
+(`tests/faults/mdac1_cf_unit_on_cs.patch`) by LVS.
+
+![Output spectrum at tt](doc/spectrum_tt.png)
+![Stage one loop gain](doc/loop_s1.png)
+![Stage one settling](doc/settling_s1.png)
+![Stage one layout](doc/mdac1_layout.png)
 
 ### CPU time
 
-| Run | tt | ss_cold | ff_hot |
-| --- | --- | --- | --- |
-| converter, 122 periods (sign-off run of a3a3bcc) | 46.1 min | 46.0 min | 42.9 min |
-| supply_ripple, 122 periods (same run) | 46.2 min | | |
-| converter, 10 periods (`make cpu-periods`, commit 4b7280e) | 4.64 min | 5.45 min | 4.31 min |
+The whole sign-off run of commit 6e0075d in a clean clone (`.ci/run`, which
+runs `make test`) took 3,012 s of wall time on 8 cores and ended `SIGNOFF
+PASS mdac1` and `SIGNOFF OPEN scrim_pipe`. Each run is one ngspice thread.
+The converter's figures are its own `cpu_min`; the block benches' are the
+wall time of each run folder, which is close to the CPU time of one thread.
 
-About 70 s of each run is parsing and the operating point, so a period costs
-about 21 s at tt, 26 s at ss_cold and 19 s at ff_hot on one core. The
-converter deck sets `.option klu` and `xtrtol=7`, without which a period took
-160 s (see `doc/failures.rst`).
+| Bench | Runs | CPU (min) | Longest run (min) |
+| --- | --- | --- | --- |
+| converter, tt / ss_cold / ff_hot | 3 | 34.4 / 36.5 / 34.3 | 43.2 wall |
+| supply_ripple | 1 | 33.9 | 40.8 wall |
+| startup | 9 | about 87 | 10.7 |
+| loops | 9 | about 52 | 10.4 |
+| mdac1_settle | 9 | about 24 | 3.5 |
+| mdac1_loop | 9 | about 8 | 1.9 |
+| comp (20 mismatch samples at each corner) | 63 | about 10 | 0.2 |
+| flash | 3 | about 6 | 2.1 |
+| clkgen, bias, switch_ron, rtl | 16 | about 3 | 0.8 |
+| `signoff/mdac1.toml` (DRC, LVS, extraction, gain, fault) | | about 5 | 2.1 |
+| whole run | | about 330 | |
+
+This is over the budget of 200 CPU-min for a whole run, 20 CPU-min a
+converter corner and 60 CPU-min for the block benches, and the converter
+runs are over the 30-minute limit for one run, so a 2-core machine would not
+finish in CI's 120 minutes. The converter's cap on the time step (2 ns, with
+device bypass) cut its Newton iterations by a quarter, but the capacitor-input
+comparators and the half-circuit CMREF replica added devices. The start-up
+bench pays for the tighter charge tolerance that removes its numerical steps,
+and the loop benches' operating points still need gmin stepping at ss_cold.
+These are open in `signoff/pending`.
 
 ## Using it
 
@@ -104,9 +142,11 @@ and Icarus 12 without that glue, so installing them would not give a working
 co-simulation. Magic, Netgen and KLayout come with the machine image beside
 the PDK set-up that they read. A missing tool stops CI with an error.
 
-Other targets: `make ripple`, `make rtl`, `make blocks CORNER=ss_cold` (every
-block bench at one corner) and `make cpu-periods` (CPU time of a 10-period
-converter run at each corner).
+Other targets: `make ripple`, `make rtl`, `make layout`, `make blocks
+CORNER=ss_cold` (every block bench at one corner), `make crossed` (every block
+bench at the crossed corners), `make plots` (the plots below, from typical
+runs, with gnuplot and KLayout) and `make cpu-periods` (CPU time of a
+10-period converter run at each corner).
 
 ## Ports
 
@@ -163,8 +203,24 @@ four weights, each stage's output common mode when TEST starts, supply power
 and CPU time. `power_mw` is the power drawn from VDDA and the three references
 over the converted record. It leaves out VDDD, because the logic runs in
 Icarus through d_cosim and draws no current in the simulation, and the logic's
-share of the power budget is 0.5 mW. Every figure in this README comes from the schematic, with
-estimated wire loads. Nothing has been drawn or extracted yet.
+share of the power budget is 0.5 mW. The converter prints its period count
+while it runs, and `make converter` shows it.
+
+Stage one's MDAC is drawn by `layout/mdac1.tcl` (`make layout` builds it into
+`build/layout/`) and signed off in `signoff/mdac1.toml`: DRC, LVS, its own
+gain row on the extraction, and a planted layout fault. The converter's
+configuration still simulates stage one's schematic, because the AC operating
+points of the loop benches did not converge on the extraction (see
+`signoff/pending`). That schematic carries no wire estimates, since the drawn
+cell's LVS allows no ideal capacitors, while the extraction adds about 120 fF
+to each summing node and 130 fF to each output. The back-end stages keep
+their estimates in `mdac_be`.
+
+The comparator and flash benches run at input common modes of VCM - 50 mV,
+VCM and VCM + 50 mV (the comparator) and with a source like stage six's
+output (the flash, on a grid 5 and 15 mV either side of each threshold).
+`make crossed` runs every block bench at the crossed corners in
+`benches/crossed.toml`, outside CI.
 
 Open items, unmet rows and parts not built yet are listed in
 `signoff/pending`, which CI prints. Design failures and their fixes are in
