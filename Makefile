@@ -43,15 +43,15 @@ rtl:
 
 # every block bench at one corner (CORNER=tt by default)
 CORNER ?= tt
+BLOCK_BENCHES := mdac1_settle mdac1_loop loops startup comp switch_ron bias clkgen flash
 blocks:
-	for bench in mdac1_settle mdac1_loop loops startup comp switch_ron bias clkgen flash; do \
+	for bench in $(BLOCK_BENCHES); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
 # every block bench at the crossed corners, -40 and 85 C (outside CI)
-CROSSED_BENCHES := switch_ron bias clkgen comp flash mdac1_settle mdac1_loop loops startup
 crossed:
-	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) \
+	$(SIGNOFF) sim benches/crossed.toml $(BLOCK_BENCHES) \
 	    --corner ss_hv,ff_lv,ss_rc_low,ff_rc_high --at temp=-40,85 --samples 0 -j 6 --out build/crossed
 
 # datasheet plots from typical runs, and the layout picture

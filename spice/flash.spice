@@ -22,7 +22,7 @@ Cwn REFN VSSA 3f
 * retime the dither select
 * The comparators take their thresholds while PH2 is high and hold them from
 * its fall, which comes just after the clock edge that moves DITH. The flop
-* moves the mux at the rise of FS instead, at the start of the precharge.
+* moves the mux at the rise of FS instead, well before the next precharge.
 XDF FS DITH VSSA VSSA VDDA VDDA dith_q dith_qb sky130_fd_sc_hd__dfxbp_1
 
 * threshold mux

@@ -3,9 +3,9 @@
 .subckt stage_cal INP INN T6 T10 REFP REFN VCM VCMI CAL TNEG FORCE FH FL
 + PHS PHSB PHSE PHSEB PHA PHAB OUTP OUTN CH CL IBIAS VDDA VSSA
 
-* sub-ADC at +-Vref/4
+* sub-ADC at +-Vref/4, strobed as the sampling capacitors open
 * The gates are released with the thresholds on PHA. The few millivolts that
-* this leaves are far inside the stage's +-Vref/4 redundancy., strobed as the sampling capacitors open
+* this leaves are far inside the stage's +-Vref/4 redundancy.
 XCH INP INN T10 T6 VCM PHSEB PHS PHSB PHA PHAB PHA CH CHB RDYH VDDA VSSA comp
 XCL INP INN T6 T10 VCM PHSEB PHS PHSB PHA PHAB PHA CL CLB RDYL VDDA VSSA comp
 
