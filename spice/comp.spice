@@ -41,23 +41,35 @@ Cwgn gn VSSA 1f
 * would decay through the input switches, whose resistance differs between
 * the two thresholds and moves with the input common mode, so the trip point
 * followed the common mode. Behind the preamplifier both sides see the same
-* impedance at the trip point. The tail, biased from VCM at l = 16, draws
-* about 0.17 uA at tt. The 4/1 pair and the 1/2 loads hold the offset sigma
-* near 5 mV, and the loads' gate drive keeps the outputs low enough at ff_hot
-* for the latch pair to keep its gain.
-XPT ptail VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* impedance at the trip point.
+* The loads are resistors, because the latch pair's tail rises to near VDDA
+* at every reset and pumps both outputs up through the pair's gate
+* capacitance. Diode loads only pull up, so a pumped output floated above
+* VDDA, followed the tail down at the strobe and inverted decisions with
+* overdrive of hundreds of millivolts at ff_hot. A resistor pulls the output
+* back either way, within about 15 ns.
+* The tail, biased from VCM at l = 16, draws about 0.9 uA at tt. The 600 kohm
+* loads (xhigh_po, 2.5 kohm a square, 234 squares) drop about 0.26 V at every
+* corner, because the current and the sheet resistance move in opposite
+* directions, and give a gain near 7 with a time constant under 10 ns. The
+* 4/1 pair holds the preamplifier's own offset sigma near 5 mV.
+XPT ptail VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.05 l=16 ad=0.3 as=0.3 pd=2.62 ps=2.62
 XP1 pa gp ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 pb gn ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP3 pa pa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP4 pb pb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3 VDDA pa VSSA sky130_fd_pr__res_xhigh_po_0p35 l=82
+XP4 VDDA pb VSSA sky130_fd_pr__res_xhigh_po_0p35 l=82
 
 * tail switch
 XMT tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
 * The preamplifier inverts, so each side takes the other side's output.
-XM1 da pb tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 db pa tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Minimum length and 2 um: the gate capacitance that pumps the preamplifier
+* outputs at reset is a quarter of a 4/0.3 pair's, which keeps the outputs
+* within 0.5 V of VDDA. The pair's offset is divided by the preamplifier's
+* gain.
+XM1 da pb tail VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 db pa tail VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled latch
 XM5 xa xb da VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
