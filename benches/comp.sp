@@ -50,7 +50,9 @@ RHDB hldb_s hldb 50
 * operating point. Decisions 1 to 7 search from 150 mV at VCM - 50 mV
 * (range 63.5 mV), 8 to 12 at VCM + 50 mV (15.5 mV) and 13 to 18 at VCM
 * (31.5 mV). Decisions 19 to 21 step the input to 50 mV below, 5 mV above
-* and 5 mV below the last trip point for the delay.
+* and 5 mV below the last trip point for the delay. Decisions 22 and 23 sit
+* 450 mV above the trip point and 24 sits 450 mV below it, where one side
+* of the preamplifier carries no current.
 VWIN win 0 PULSE(0 1 {period/2+20n} 1n 1n {window-1n} {period})
 BSIZE size 0 V = (floor(time/{period} - 0.5) < 1) ? 0 :
 + (floor(time/{period} - 0.5) < 8) ? 0.032*pow(0.5, floor(time/{period} - 0.5) - 1) :
@@ -65,7 +67,9 @@ VCMI cm 0 PWL(0 0.85 {7.5*period+20n} 0.85 {7.5*period+21n} 0.95
 + {12.5*period+20n} 0.95 {12.5*period+21n} 0.9)
 VSTEP step 0 PWL(0 0 {18.5*period+20n} 0 {18.5*period+21n} -0.05
 + {19.5*period+20n} -0.05 {19.5*period+21n} 0.005
-+ {20.5*period+20n} 0.005 {20.5*period+21n} -0.005)
++ {20.5*period+20n} 0.005 {20.5*period+21n} -0.005
++ {21.5*period+20n} -0.005 {21.5*period+21n} 0.45
++ {23.5*period+20n} 0.45 {23.5*period+21n} -0.45)
 
 * differential input through 50 ohm a side
 BIP ip 0 V = v(cm) + 0.5*({xstart} + v(x) + v(step))
@@ -82,12 +86,12 @@ XLN outn 0 0 vddl vddl outn_b sky130_fd_sc_hd__inv_1
 XLR rdy 0 0 vddl vddl rdy_b sky130_fd_sc_hd__inv_1
 
 .control
-save v(outp) v(outn) v(rdy) v(t10) v(t6) v(x) i(vdd)
+save v(outp) v(outn) v(rdy) v(t10) v(t6) v(x) i(vdd) v(vdda) v(xdut.pa) v(xdut.pb)
 let vmid = 0.5*@vdd[dc]
 let vhigh = 0.9*@vdd[dc]
 let period = 100n
-let stop = 21.5*period + 10n
-echo "search run: 22 decisions at 10 MHz"
+let stop = 24.5*period + 10n
+echo "search run: 25 decisions at 10 MHz"
 tran 5n $&stop
 
 * read the trip points
@@ -174,6 +178,42 @@ echo "fall_ns = $&fall_ns"
 echo "delay_ns = $&delay_ns"
 echo "ready_ns = $&ready_ns"
 echo "power_uw = $&power_uw"
+
+* check the decisions with 450 mV of overdrive
+* A preamplifier output held above VDDA floats, and at the strobe it follows
+* the latch tail down, so the highest output just before each strobe is
+* reported beside the decisions.
+let overdrive_errors = 0
+let preamp_over_mv = -1e3
+foreach k 22 23 24
+  let strobe = ($k + 0.5)*period
+  let before = strobe - 1n
+  let after = strobe + 10n
+  meas tran pa_high max v(xdut.pa) from=$&before to=$&strobe
+  meas tran pb_high max v(xdut.pb) from=$&before to=$&strobe
+  meas tran supply_low min v(vdda) from=$&before to=$&strobe
+  meas tran decision find v(outp) at=$&after
+  let over = 1e3*(pa_high - supply_low)
+  if pb_high gt pa_high
+    let over = 1e3*(pb_high - supply_low)
+  end
+  if over gt preamp_over_mv
+    let preamp_over_mv = over
+  end
+  if $k lt 24
+    if decision lt vmid
+      let overdrive_errors = overdrive_errors + 1
+      echo "decision $k wrong: OUTP low 450 mV above the trip point"
+    end
+  else
+    if decision gt vmid
+      let overdrive_errors = overdrive_errors + 1
+      echo "decision $k wrong: OUTP high 450 mV below the trip point"
+    end
+  end
+end
+echo "overdrive_errors = $&overdrive_errors"
+echo "preamp_over_mv = $&preamp_over_mv"
 .endc
 
 .end

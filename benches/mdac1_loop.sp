@@ -1,6 +1,9 @@
 mdac1 loop gain in the amplify phase
 
-.option klu
+* solve with the default sparse solver
+* KLU reported a singular matrix at the operating point of the extracted
+* stage, and gmin and source stepping failed after it.
+.option sparse
 .include $ROOT/benches/references.inc
 .include $ROOT/benches/loop_harness.inc
 

@@ -64,12 +64,12 @@ XMT tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 
 * input pair
 * The preamplifier inverts, so each side takes the other side's output.
-* Minimum length and 2 um: the gate capacitance that pumps the preamplifier
-* outputs at reset is a quarter of a 4/0.3 pair's, which keeps the outputs
-* within 0.5 V of VDDA. The pair's offset is divided by the preamplifier's
-* gain.
-XM1 da pb tail VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2 db pa tail VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Half the width of a 4/0.3 pair halves the gate capacitance that pumps the
+* preamplifier outputs at reset, to at most 0.8 V over VDDA for a few
+* nanoseconds at ff_hot. A 2/0.15 pair pumped less but raised the offset's
+* 3 sigma to 31 mV at ff_hot.
+XM1 da pb tail VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 db pa tail VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled latch
 XM5 xa xb da VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
