@@ -1,6 +1,6 @@
 loop gains of stages two, three and six and of the VCMI buffer
 
-.option klu
+.option klu keepopinfo
 .include $ROOT/benches/references.inc
 .include $ROOT/benches/loop_harness.inc
 
@@ -248,14 +248,6 @@ alter @IVO[acmag] = 1
 * The stages are symmetric, so the output swing is checked at its positive end only.
 foreach level 0 0.62
   alter VTARGET dc = $level
-  op
-  foreach stage 2 3 6
-    let cm_offset = 1e3 * abs((v(out{$stage}bp) + v(out{$stage}bn)) / 2 - v(vcm{$stage}b))
-    echo "stage $stage at $level V: output common mode $&cm_offset mV from VCM"
-    if cm_offset > offset_max
-      let offset_max = cm_offset
-    end
-  end
 
   * differential loops
   foreach stage 2 3 6
@@ -266,6 +258,21 @@ foreach level 0 0.62
     alter @ION{$stage}[acmag] = -0.5
   end
   ac dec 10 1k 10g
+
+  * Read the output common mode from the operating point that keepopinfo keeps
+  * ahead of the sweep. Every ac solves its own operating point, so a separate op
+  * would solve the same one again.
+  set sweep = $curplot
+  setplot previous
+  foreach stage 2 3 6
+    let cm_offset = 1e3 * abs((v(out{$stage}bp) + v(out{$stage}bn)) / 2 - v(vcm{$stage}b))
+    echo "stage $stage at $level V: output common mode $&cm_offset mV from VCM"
+    if cm_offset > offset_max
+      let offset_max = cm_offset
+    end
+  end
+  setplot $sweep
+
   foreach stage 2 3 6
     let z11 = v(xdut{$stage}a.sump) - v(xdut{$stage}a.sumn)
     let z21 = v(out{$stage}ap) - v(out{$stage}an)
