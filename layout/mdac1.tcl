@@ -25,7 +25,7 @@ set size {
 set lineY 80.0
 set devGap 1.2
 set groupGap 4.0
-set trackPitch 0.8
+set trackPitch 0.7
 set capPitch 10.6
 set capRow 9.0
 
@@ -120,15 +120,72 @@ proc taprect {kind x1 y1 x2 y2 {metal 1}} {
     }
 }
 
+# join the listed nets across the devices placed since stub number first, on metal3
+# bars under the line for strip taps and on straps over it for gate taps and for the
+# nets listed in above, so that a net leaves with one stub instead of one a device
+set upper 0
+proc merge {first nets {above {}}} {
+    global lineY stubs upper
+    set keep [lrange $stubs 0 [expr {$first - 1}]]
+    set taps {}
+    set top 0
+    foreach s [lrange $stubs $first end] {
+        lassign $s net x ytop
+        set side [expr {$ytop > $lineY + 2.0 || $net in $above ? "up" : "down"}]
+        if {$side eq "up" && $ytop > $top} {set top $ytop}
+        if {$net in $nets || $net in $above} {
+            dict lappend taps [list $net $side] [list $x $ytop]
+        } else {
+            lappend keep $s
+        }
+    }
+    set ends {up {} down {}}
+    dict for {key points} $taps {
+        lassign $key net side
+        set points [lsort -real -index 0 $points]
+        lassign [lindex $points 0] a
+        lassign [lindex $points end] b
+
+        # first free row on this side, three at most under the line
+        set rows [dict get $ends $side]
+        set row 0
+        while {$row < [llength $rows] && [lindex $rows $row] > $a - 1.0} {incr row}
+        if {$side eq "down" && $row > 2} {error "too many bars under the line at $net"}
+        if {$row == [llength $rows]} {lappend rows $b} else {lset rows $row $b}
+        dict set ends $side $rows
+
+        if {$side eq "down"} {
+            set by [expr {$lineY - 0.6 - $row * 0.8}]
+            lappend keep [list $net $a $by]
+        } else {
+            set by [expr {max($top + 0.6, $upper + 0.8) + $row * 0.8}]
+            lappend keep [list $net {*}[lindex $points 0]]
+        }
+        rect metal3 [expr {$a - 0.2}] [expr {$by - 0.2}] [expr {$b + 0.2}] [expr {$by + 0.2}]
+        foreach point $points {
+            lassign $point x ytop
+            rect metal2 [expr {$x - 0.14}] [expr {min($by, $ytop - 0.32) - 0.185}] \
+                [expr {$x + 0.14}] [expr {max($by + 0.185, $ytop)}]
+            rect via2 [expr {$x - 0.14}] [expr {$by - 0.14}] [expr {$x + 0.14}] [expr {$by + 0.14}]
+        }
+    }
+    set stubs $keep
+    if {[llength [dict get $ends up]]} {
+        set upper [expr {max($top + 0.6, $upper + 0.8) + ([llength [dict get $ends up]] - 1) * 0.8}]
+    }
+}
+
 # a group of devices with its own tap strip (and n-well for PMOS)
-proc group {kind tapnet body} {
+proc group {kind tapnet body {joined {}}} {
     global cursor lineY groupGap
     set x0 $cursor
     set height 0
+    set first [llength $::stubs]
     foreach device $body {
         set h [mos {*}$device]
         if {$h > $height} {set height $h}
     }
+    if {[llength $joined]} {merge $first $joined}
     set x1 [expr {$cursor - $::devGap}]
     set ty [expr {$lineY - 1.2}]
     taprect $kind [expr {$x0 - 0.9}] $ty [expr {$x1 + 0.8}] [expr {$ty + 0.41}]
@@ -170,28 +227,40 @@ snap internal
 cellname rename (UNNAMED) mdac1
 load mdac1
 
-# OTA: PMOS sources and cascodes, interdigitated input pair, NMOS sinks and top-plate switches
+# OTA from left to right: NMOS bias, PMOS bias and tail source, replica pair,
+# interdigitated input pair, NMOS sinks and cascodes, PMOS cascodes and sources
 # source and drain nets of the strips, left to right
 proc alt {s d nf} {
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} { lappend strips [expr {$k % 2 ? $d : $s}] }
     return $strips
 }
-set otap [list \
+set nbias [list \
+    [list nfet_01v8 MCPS VBN [alt VSSA VCASP 2]] \
+    [list nfet_01v8 MBPS VBN [alt VSSA VBP 2]] \
+    [list nfet_01v8 MCNT VCASN [alt VSSA NTRIODE 1]] \
+    [list nfet_01v8 MCND VCASN [alt NTRIODE VCASN 2]] \
+    [list nfet_01v8 MRCASN VCASN [alt RFOLD CMREF 2]] \
+    [list nfet_01v8 MRCM CMREF [alt VSSA RFOLD 1]] \
+    [list nfet_01v8 MRSINK VBN [alt VSSA RFOLD 2]] \
+    [list nfet_01v8 MBND VBN [alt VSSA VBN 2]] \
+]
+set pbias [list \
     [list pfet_01v8_lvt MBIAS IBIAS [alt VDDA IBIAS 2]] \
     [list pfet_01v8_lvt MBN IBIAS [alt VDDA VBN 2]] \
-    [list pfet_01v8_lvt MRTAIL IBIAS [alt VDDA RTAIL 2]] \
     [list pfet_01v8 MRTOP VBP [alt VDDA RTOP 2]] \
     [list pfet_01v8_lvt MRCASP VCASP [alt RTOP CMREF 2]] \
     [list pfet_01v8_lvt MCN IBIAS [alt VDDA VCASN 2]] \
     [list pfet_01v8 MBPD VBP [alt VDDA VBP 2]] \
     [list pfet_01v8_lvt MCPT VCASP [alt VDDA PTRIODE 1]] \
     [list pfet_01v8_lvt MCPD VCASP [alt PTRIODE VCASP 2]] \
-    [list pfet_01v8 MTOPSRC VBP [alt VDDA OTATOPN 8]] \
-    [list pfet_01v8_lvt MCASP VCASP [alt OTATOPN OUTN 8]] \
-    [list pfet_01v8_lvt MCASP VCASP [alt OTATOPP OUTP 8]] \
-    [list pfet_01v8 MTOPSRC VBP [alt VDDA OTATOPP 8]] \
+    [list pfet_01v8_lvt MRTAIL IBIAS [alt VDDA RTAIL 2]] \
     [list pfet_01v8_lvt MTAIL IBIAS [alt VDDA TAIL 20]] \
+]
+# replica input devices in a well of their own on RTAIL, one on each summing node
+set rpair [list \
+    [list pfet_01v8_lvt MRIN SUMN {RFOLD RTAIL}] \
+    [list pfet_01v8_lvt MRIN SUMP {RTAIL RFOLD}] \
 ]
 # each input device is drawn as single fingers, interleaved with the other side's
 lassign [dict get $size MIN] wtot l nf
@@ -206,31 +275,31 @@ lappend pair [list pfet_01v8_lvt MINF TAIL {TAIL TAIL}]
 set otan [list \
     [list nfet_01v8 MTOP PHSE {SUMN VCMI}] \
     [list nfet_01v8 MTOP PHSE {SUMP VCMI}] \
-    [list nfet_01v8 MSINK VBN [alt VSSA FOLDN 8]] \
-    [list nfet_01v8 MCASN VCASN [alt FOLDN OUTN 4]] \
     [list nfet_01v8 MCM CMC [alt VSSA FOLDN 2]] \
     [list nfet_01v8 MCM CMC [alt VSSA FOLDP 2]] \
-    [list nfet_01v8 MCASN VCASN [alt FOLDP OUTP 4]] \
+    [list nfet_01v8 MSINK VBN [alt VSSA FOLDN 8]] \
     [list nfet_01v8 MSINK VBN [alt VSSA FOLDP 8]] \
-    [list nfet_01v8 MBND VBN [alt VSSA VBN 2]] \
-    [list nfet_01v8 MRSINK VBN [alt VSSA RFOLD 2]] \
-    [list nfet_01v8 MRCM CMREF [alt VSSA RFOLD 1]] \
-    [list nfet_01v8 MRCASN VCASN [alt RFOLD CMREF 2]] \
-    [list nfet_01v8 MCND VCASN [alt NTRIODE VCASN 2]] \
-    [list nfet_01v8 MCNT VCASN [alt VSSA NTRIODE 1]] \
-    [list nfet_01v8 MBPS VBN [alt VSSA VBP 2]] \
-    [list nfet_01v8 MCPS VBN [alt VSSA VCASP 2]] \
+    [list nfet_01v8 MCASN VCASN [alt FOLDN OUTN 4]] \
+    [list nfet_01v8 MCASN VCASN [alt FOLDP OUTP 4]] \
 ]
-lassign [group n VDDA $otap] x0 - h0
-lassign [group n TAIL $pair] - - h1
-# replica input devices in a well of their own on RTAIL, one on each summing node
-set rpair [list \
-    [list pfet_01v8_lvt MRIN SUMN {RFOLD RTAIL}] \
-    [list pfet_01v8_lvt MRIN SUMP {RTAIL RFOLD}] \
+set otap [list \
+    [list pfet_01v8_lvt MCASP VCASP [alt OTATOPN OUTN 8]] \
+    [list pfet_01v8_lvt MCASP VCASP [alt OTATOPP OUTP 8]] \
+    [list pfet_01v8 MTOPSRC VBP [alt VDDA OTATOPN 8]] \
+    [list pfet_01v8 MTOPSRC VBP [alt VDDA OTATOPP 8]] \
 ]
-lassign [group n RTAIL $rpair] - - h3
-lassign [group p VSSA $otan] - x1 h2
-guard $x0 $x1 [expr {max($h0, $h1, $h2, $h3)}]
+
+# start the line so that the input pair sits over the middle of the capacitor array
+set cursor -71.5
+lassign [group p VSSA $nbias] x0 - h0
+lassign [group n VDDA $pbias] - - h1
+set first [llength $stubs]
+lassign [group n RTAIL $rpair] - - h2
+lassign [group n TAIL $pair {TAIL FOLDN FOLDP}] - - h3
+lassign [group p VSSA $otan] - - h4
+merge $first {} {SUMP SUMN}
+lassign [group n VDDA $otap] - x1 h5
+guard $x0 $x1 [expr {max($h0, $h1, $h2, $h3, $h4, $h5)}]
 set cursor [expr {$cursor + 3.0}]
 
 # output switches and common-mode feedback inside their own guard ring
@@ -252,8 +321,8 @@ foreach {a b en enb} {
 foreach {a b en} {CTOPP CMREF PHS   CTOPN CMREF PHS   CTOPP CMC PHA   CTOPN CMC PHA} {
     lappend cmfbn [list nfet_01v8_lvt MCMTOP $en [list $a $b]]
 }
-lassign [group p VSSA $cmfbn] x0 - h0
-lassign [group n VDDA $cmfbp] - x1 h1
+lassign [group p VSSA $cmfbn {OUTP OUTN}] x0 - h0
+lassign [group n VDDA $cmfbp {OUTP OUTN}] - x1 h1
 guard $x0 $x1 [expr {max($h0, $h1)}]
 set cursor [expr {$cursor + 3.0}]
 
@@ -276,8 +345,8 @@ foreach {bot on off} {BOTAP DLONB DLOFF BOTBP DHONB DHOFF BOTAN DLOFFB DLON BOTB
     lappend pswitch [list pfet_01v8_lvt MREFH $on [list $bot REFP]]
     lappend nswitch [list nfet_01v8 MREFL $off [list $bot REFN]]
 }
-group p VSSA $nswitch
-group n VDDA $pswitch
+group p VSSA $nswitch {BOTFP BOTFN}
+group n VDDA $pswitch {BOTFP BOTFN}
 
 # standard cells for the switch enables and reference selects
 # pin points on each cell's li1, far enough apart for one metal2 stub each
@@ -409,16 +478,19 @@ foreach net {OUTP OUTN} {
     set x [expr {$x + 8.6}]
 }
 
-# routing channel: one metal3 track a net, the capacitor nets nearest the array and
-# the two sides' bottom-plate nets apart, because their coupling loads the stage ahead
+# routing channel: one metal3 track a net. Each side's output and feedback bottom plate
+# sit together at the top, next to their many stubs, and the summing nodes at the
+# bottom, next to their capacitors, each between VSSA shields. The two sides' sampling bottom-plate
+# nets stay apart, because their coupling loads the stage ahead.
 set order {
+    SHIELD GAP OUTN BOTFN GAP SHIELD GAP BOTFP OUTP GAP SHIELD
     DL DLB DH DHB DLON DLONB DLOFF DLOFFB DHON DHONB DHOFF DHOFFB
     PHS PHSB PHSE PHA PHAB SAMPLE SAMPLEB TAPSAMPLE TAPSAMPLEB CAL CALB DEN
     VDDA VCM VCMI REFP REFN IBIAS VBN VBP VCASN VCASP NTRIODE PTRIODE
     CMC CMREF CBOTP CBOTN CTOPP CTOPN FOLDN FOLDP OTATOPN OTATOPP TAIL
     RTAIL RFOLD RTOP
-    INP TAPP BOTAP BOTBP BOTFP VSSA BOTFN BOTBN BOTAN TAPN INN
-    SHIELD GAP OUTN GAP SHIELD GAP OUTP GAP SHIELD GAP SUMN GAP SHIELD GAP SUMP GAP SHIELD
+    INP TAPP BOTAP BOTBP VSSA BOTBN BOTAN TAPN INN
+    SHIELD GAP SUMN GAP SHIELD GAP SUMP
 }
 set chTop [expr {$lineY - 3.5}]
 set track {}
