@@ -326,27 +326,31 @@ lassign [group n VDDA $cmfbp {OUTP OUTN}] - x1 h1
 guard $x0 $x1 [expr {max($h0, $h1)}]
 set cursor [expr {$cursor + 3.0}]
 
-# input, tap and reference switches
+# input, tap and reference switches, kept together for each bottom plate
+# unit a follows DL and unit b DH, and an N-side unit takes the opposite reference
 set nswitch {}
 set pswitch {}
-foreach side {P N} {
+foreach {side on off} {
+    P {A DLONB B DHONB} {A DLOFF B DHOFF}
+    N {A DLOFFB B DHOFFB} {A DLON B DHON}
+} {
     set in [expr {$side eq "P" ? "INP" : "INN"}]
     set tap TAP$side
     foreach {unit inkey} {A TGIN B TGIN F TGINF} {
-        lappend nswitch [list nfet_01v8_lvt $inkey SAMPLE [list $in BOT$unit$side]]
-        lappend nswitch [list nfet_01v8_lvt $inkey TAPSAMPLE [list $tap BOT$unit$side]]
-        lappend pswitch [list pfet_01v8_lvt ${inkey}P SAMPLEB [list $in BOT$unit$side]]
-        lappend pswitch [list pfet_01v8_lvt ${inkey}P TAPSAMPLEB [list $tap BOT$unit$side]]
+        set bot BOT$unit$side
+        lappend nswitch [list nfet_01v8_lvt $inkey SAMPLE [list $in $bot]]
+        lappend nswitch [list nfet_01v8_lvt $inkey TAPSAMPLE [list $tap $bot]]
+        lappend pswitch [list pfet_01v8_lvt ${inkey}P SAMPLEB [list $in $bot]]
+        lappend pswitch [list pfet_01v8_lvt ${inkey}P TAPSAMPLEB [list $tap $bot]]
+        if {$unit ne "F"} {
+            lappend nswitch [list nfet_01v8 MREFL [dict get $off $unit] [list $bot REFN]]
+            lappend pswitch [list pfet_01v8_lvt MREFH [dict get $on $unit] [list $bot REFP]]
+        }
     }
 }
-
-# unit a follows DL and unit b DH, and an N-side unit takes the opposite reference
-foreach {bot on off} {BOTAP DLONB DLOFF BOTBP DHONB DHOFF BOTAN DLOFFB DLON BOTBN DHOFFB DHON} {
-    lappend pswitch [list pfet_01v8_lvt MREFH $on [list $bot REFP]]
-    lappend nswitch [list nfet_01v8 MREFL $off [list $bot REFN]]
-}
-group p VSSA $nswitch {BOTFP BOTFN}
-group n VDDA $pswitch {BOTFP BOTFN}
+set joined {INP INN TAPP TAPN BOTAP BOTBP BOTFP BOTAN BOTBN BOTFN}
+group p VSSA $nswitch $joined
+group n VDDA $pswitch $joined
 
 # standard cells for the switch enables and reference selects
 # pin points on each cell's li1, far enough apart for one metal2 stub each
@@ -478,12 +482,29 @@ foreach net {OUTP OUTN} {
     set x [expr {$x + 8.6}]
 }
 
+# join each side's feedback and output capacitors on a metal4 jumper under the
+# channel, so that only the drop nearest the net's devices crosses it
+foreach {net level} {BOTFP 0.3 OUTP 0.3 BOTFN 2.0 OUTN 2.0} {
+    set own [lsort -real -index 1 [lsearch -all -inline -exact -index 0 $drops $net]]
+    set drops [lsearch -all -inline -not -exact -index 0 $drops $net]
+    set jy [expr {$capTop + $level}]
+    foreach d $own {
+        lassign $d - x ybot
+        rect via4 [expr {$x - 0.59}] [expr {$jy - 0.59}] [expr {$x + 0.59}] [expr {$jy + 0.59}]
+        if {$d ne [lindex $own end]} {
+            rect metal5 [expr {$x - 0.8}] $ybot [expr {$x + 0.8}] [expr {$jy + 0.8}]
+        }
+    }
+    rect metal4 [lindex $own 0 1] [expr {$jy - 0.2}] [lindex $own end 1] [expr {$jy + 0.2}]
+    lappend drops [lindex $own end]
+}
+
 # routing channel: one metal3 track a net. Each side's output and feedback bottom plate
 # sit together at the top, next to their many stubs, and the summing nodes at the
 # bottom, next to their capacitors, each between VSSA shields. The two sides' sampling bottom-plate
 # nets stay apart, because their coupling loads the stage ahead.
 set order {
-    SHIELD GAP OUTN BOTFN GAP SHIELD GAP BOTFP OUTP GAP SHIELD
+    GAP GAP OUTN BOTFN GAP SHIELD GAP BOTFP OUTP GAP GAP
     DL DLB DH DHB DLON DLONB DLOFF DLOFFB DHON DHONB DHOFF DHOFFB
     PHS PHSB PHSE PHA PHAB SAMPLE SAMPLEB TAPSAMPLE TAPSAMPLEB CAL CALB DEN
     VDDA VCM VCMI REFP REFN IBIAS VBN VBP VCASN VCASP NTRIODE PTRIODE
