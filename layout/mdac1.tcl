@@ -122,9 +122,10 @@ proc taprect {kind x1 y1 x2 y2 {metal 1}} {
 
 # join the listed nets across the devices placed since stub number first, on metal3
 # bars under the line for strip taps and on straps over it for gate taps and for the
-# nets listed in above, so that a net leaves with one stub instead of one a device
+# nets listed in above, so that a net leaves with one stub instead of one a device;
+# a step of two leaves a free row between the bars of two nets
 set upper 0
-proc merge {first nets {above {}}} {
+proc merge {first nets {above {}} {step 1}} {
     global lineY stubs upper
     set keep [lrange $stubs 0 [expr {$first - 1}]]
     set taps {}
@@ -150,15 +151,15 @@ proc merge {first nets {above {}}} {
         set rows [dict get $ends $side]
         set row 0
         while {$row < [llength $rows] && [lindex $rows $row] > $a - 1.0} {incr row}
-        if {$side eq "down" && $row > 2} {error "too many bars under the line at $net"}
+        if {$side eq "down" && $row * $step > 2} {error "too many bars under the line at $net"}
         if {$row == [llength $rows]} {lappend rows $b} else {lset rows $row $b}
         dict set ends $side $rows
 
         if {$side eq "down"} {
-            set by [expr {$lineY - 0.6 - $row * 0.8}]
+            set by [expr {$lineY - 0.6 - $row * $step * 0.8}]
             lappend keep [list $net $a $by]
         } else {
-            set by [expr {max($top + 0.6, $upper + 0.8) + $row * 0.8}]
+            set by [expr {max($top + 0.6, $upper + 0.8) + $row * $step * 0.8}]
             lappend keep [list $net {*}[lindex $points 0]]
         }
         rect metal3 [expr {$a - 0.2}] [expr {$by - 0.2}] [expr {$b + 0.2}] [expr {$by + 0.2}]
@@ -171,12 +172,12 @@ proc merge {first nets {above {}}} {
     }
     set stubs $keep
     if {[llength [dict get $ends up]]} {
-        set upper [expr {max($top + 0.6, $upper + 0.8) + ([llength [dict get $ends up]] - 1) * 0.8}]
+        set upper [expr {max($top + 0.6, $upper + 0.8) + ([llength [dict get $ends up]] - 1) * $step * 0.8}]
     }
 }
 
 # a group of devices with its own tap strip (and n-well for PMOS)
-proc group {kind tapnet body {joined {}}} {
+proc group {kind tapnet body {joined {}} {step 1}} {
     global cursor lineY groupGap
     set x0 $cursor
     set height 0
@@ -185,7 +186,7 @@ proc group {kind tapnet body {joined {}}} {
         set h [mos {*}$device]
         if {$h > $height} {set height $h}
     }
-    if {[llength $joined]} {merge $first $joined}
+    if {[llength $joined]} {merge $first $joined {} $step}
     set x1 [expr {$cursor - $::devGap}]
     set ty [expr {$lineY - 1.2}]
     taprect $kind [expr {$x0 - 0.9}] $ty [expr {$x1 + 0.8}] [expr {$ty + 0.41}]
@@ -297,7 +298,7 @@ set first [llength $stubs]
 lassign [group n RTAIL $rpair] - - h2
 lassign [group n TAIL $pair {TAIL FOLDN FOLDP}] - - h3
 lassign [group p VSSA $otan] - - h4
-merge $first {} {SUMP SUMN}
+merge $first {} {SUMP SUMN} 2
 lassign [group n VDDA $otap] - x1 h5
 guard $x0 $x1 [expr {max($h0, $h1, $h2, $h3, $h4, $h5)}]
 set cursor [expr {$cursor + 3.0}]
@@ -321,8 +322,8 @@ foreach {a b en enb} {
 foreach {a b en} {CTOPP CMREF PHS   CTOPN CMREF PHS   CTOPP CMC PHA   CTOPN CMC PHA} {
     lappend cmfbn [list nfet_01v8_lvt MCMTOP $en [list $a $b]]
 }
-lassign [group p VSSA $cmfbn {OUTP OUTN}] x0 - h0
-lassign [group n VDDA $cmfbp {OUTP OUTN}] - x1 h1
+lassign [group p VSSA $cmfbn {OUTP OUTN} 2] x0 - h0
+lassign [group n VDDA $cmfbp {OUTP OUTN} 2] - x1 h1
 guard $x0 $x1 [expr {max($h0, $h1)}]
 set cursor [expr {$cursor + 3.0}]
 
@@ -483,49 +484,45 @@ foreach net {OUTP OUTN} {
 }
 
 # join each side's feedback and output capacitors on a metal4 jumper under the
-# channel, so that only the drop nearest the net's devices crosses it
-foreach {net level} {BOTFP 0.3 OUTP 0.3 BOTFN 2.0 OUTN 2.0} {
+# channel, so that one drop crosses it: the feedback plates' drop nearest their
+# switches, and the outputs' drop between the CMC drops, away from the refresh
+# capacitor drops that carry the other output in the amplify phase
+foreach {net level keep} {BOTFP 0.3 end OUTP 0.3 0 BOTFN 2.0 end OUTN 2.0 0} {
     set own [lsort -real -index 1 [lsearch -all -inline -exact -index 0 $drops $net]]
     set drops [lsearch -all -inline -not -exact -index 0 $drops $net]
     set jy [expr {$capTop + $level}]
     foreach d $own {
         lassign $d - x ybot
         rect via4 [expr {$x - 0.59}] [expr {$jy - 0.59}] [expr {$x + 0.59}] [expr {$jy + 0.59}]
-        if {$d ne [lindex $own end]} {
+        if {$d ne [lindex $own $keep]} {
             rect metal5 [expr {$x - 0.8}] $ybot [expr {$x + 0.8}] [expr {$jy + 0.8}]
         }
     }
     rect metal4 [lindex $own 0 1] [expr {$jy - 0.2}] [lindex $own end 1] [expr {$jy + 0.2}]
-    lappend drops [lindex $own end]
+    lappend drops [lindex $own $keep]
 }
 
-# routing channel: one metal3 track a net. Each side's output and feedback bottom plate
-# sit together at the top, next to their many stubs, and the summing nodes at the
-# bottom, next to their capacitors, each between VSSA shields. The two sides' sampling bottom-plate
-# nets stay apart, because their coupling loads the stage ahead.
-set order {
-    GAP GAP OUTN BOTFN GAP SHIELD GAP BOTFP OUTP GAP GAP
+# routing channel, from the top. Each side's output and feedback bottom plate sit
+# together next to their many stubs, and the summing nodes at the bottom next to
+# their capacitors, each side apart from the other and from the rest.
+set top {GAP GAP OUTN BOTFN GAP GAP SHIELD GAP GAP BOTFP OUTP GAP GAP GAP GAP}
+set middle {
     DL DLB DH DHB DLON DLONB DLOFF DLOFFB DHON DHONB DHOFF DHOFFB
     PHS PHSB PHSE PHA PHAB SAMPLE SAMPLEB TAPSAMPLE TAPSAMPLEB CAL CALB DEN
     VDDA VCM VCMI REFP REFN IBIAS VBN VBP VCASN VCASP NTRIODE PTRIODE
     CMC CMREF CBOTP CBOTN CTOPP CTOPN FOLDN FOLDP OTATOPN OTATOPP TAIL
     RTAIL RFOLD RTOP
-    INP TAPP BOTAP BOTBP VSSA BOTBN BOTAN TAPN INN
-    SHIELD GAP SUMN GAP SHIELD GAP SUMP
 }
+# the two sides' sampling bottom-plate nets stay apart, because their coupling
+# loads the stage ahead
+set sampling {GAP INP TAPP BOTAP BOTBP GAP VSSA GAP BOTBN BOTAN TAPN INN GAP}
+set summing {SHIELD GAP GAP SUMN GAP GAP SHIELD GAP GAP SUMP}
 set chTop [expr {$lineY - 3.5}]
-set track {}
-set i 0
-foreach net $order {
-    if {$net eq "GAP"} {incr i; continue}
-    if {$net eq "SHIELD"} {set net SHIELD$i}
-    dict set track $net [expr {$chTop - $i * $trackPitch}]
-    incr i
-}
+
+# horizontal extent of each net
 set span {}
 foreach s [concat $stubs $drops] {
     lassign $s net x
-    if {![dict exists $track $net]} { error "net $net has no track" }
     if {[dict exists $span $net]} {
         lassign [dict get $span $net] a b
         dict set span $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
@@ -533,6 +530,45 @@ foreach s [concat $stubs $drops] {
         dict set span $net [list $x $x]
     }
 }
+
+# one track a net, except that nets in the middle share a track where they do not overlap
+set track {}
+set i 0
+foreach net $top {
+    if {$net eq "SHIELD"} {set net SHIELD$i}
+    if {$net ne "GAP"} {dict set track $net [expr {$chTop - $i * $trackPitch}]}
+    incr i
+}
+set shared {}
+foreach net $middle {
+    lassign [dict get $span $net] a b
+    set slot 0
+    while {$slot < [llength $shared] && [lindex $shared $slot 1] > $a - 2.4} {incr slot}
+    if {$slot == [llength $shared]} {
+        lappend shared [list $i $b]
+        incr i
+    } else {
+        lset shared $slot 1 $b
+    }
+    dict set track $net [expr {$chTop - [lindex $shared $slot 0] * $trackPitch}]
+}
+foreach net $sampling {
+    if {$net ne "GAP"} {dict set track $net [expr {$chTop - $i * $trackPitch}]}
+    incr i
+}
+
+# summing nodes on the lowest tracks, to keep their capacitor drops short
+if {$i > 78 - [llength $summing]} {error "channel needs [expr {$i + [llength $summing]}] tracks"}
+set i [expr {78 - [llength $summing]}]
+foreach net $summing {
+    if {$net eq "SHIELD"} {set net SHIELD$i}
+    if {$net ne "GAP"} {dict set track $net [expr {$chTop - $i * $trackPitch}]}
+    incr i
+}
+dict for {net ends} $span {
+    if {![dict exists $track $net]} {error "net $net has no track"}
+}
+
 # VSSA shields between the summing nodes and outputs, tied together past the line's end
 set tie [expr {$lineEnd + 1.0}]
 dict set span VSSA [list [lindex [dict get $span VSSA] 0] $tie]
@@ -579,7 +615,7 @@ foreach net $ports {
     label $net c metal3
     port make
 }
-set ty [expr {$chTop - [llength $order] * $trackPitch}]
+set ty [expr {$chTop - $i * $trackPitch}]
 rect metal3 -1.0 [expr {$ty - 0.2}] -0.2 [expr {$ty + 0.2}]
 label PHSEB c metal3
 port make
