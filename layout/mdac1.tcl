@@ -337,7 +337,7 @@ foreach {side on off} {
 } {
     set in [expr {$side eq "P" ? "INP" : "INN"}]
     set tap TAP$side
-    foreach {unit inkey} {A TGIN B TGIN F TGINF} {
+    foreach {unit inkey} {F TGINF A TGIN B TGIN} {
         set bot BOT$unit$side
         lappend nswitch [list nfet_01v8_lvt $inkey SAMPLE [list $in $bot]]
         lappend nswitch [list nfet_01v8_lvt $inkey TAPSAMPLE [list $tap $bot]]
@@ -515,7 +515,7 @@ set middle {
 }
 # the two sides' sampling bottom-plate nets stay apart, because their coupling
 # loads the stage ahead
-set sampling {GAP INP TAPP BOTAP BOTBP GAP VSSA GAP BOTBN BOTAN TAPN INN GAP}
+set sampling {GAP TAPP GAP INP BOTAP BOTBP GAP GAP VSSA GAP GAP BOTBN BOTAN INN GAP TAPN GAP}
 set summing {SHIELD GAP GAP SUMN GAP GAP SHIELD GAP GAP SUMP}
 set chTop [expr {$lineY - 3.5}]
 
