@@ -122,8 +122,8 @@ proc taprect {kind x1 y1 x2 y2 {metal 1}} {
 
 # join the listed nets across the devices placed since stub number first, on metal3
 # bars under the line for strip taps and on straps over it for gate taps and for the
-# nets listed in above, so that a net leaves with one stub instead of one a device;
-# a step of two leaves a free row between the bars of two nets
+# nets listed in above, so that a net leaves with one stub instead of one a device.
+# A step of two leaves a free row between the bars of two nets.
 set upper 0
 proc merge {first nets {above {}} {step 1}} {
     global lineY stubs upper
@@ -569,7 +569,7 @@ dict for {net ends} $span {
     if {![dict exists $track $net]} {error "net $net has no track"}
 }
 
-# VSSA shields between the summing nodes and outputs, tied together past the line's end
+# VSSA shields between the two sides' outputs and summing nodes, tied together past the line's end
 set tie [expr {$lineEnd + 1.0}]
 dict set span VSSA [list [lindex [dict get $span VSSA] 0] $tie]
 set shields [list [dict get $track VSSA]]
