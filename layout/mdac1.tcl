@@ -337,7 +337,7 @@ foreach {side on off} {
 } {
     set in [expr {$side eq "P" ? "INP" : "INN"}]
     set tap TAP$side
-    foreach {unit inkey} {F TGINF A TGIN B TGIN} {
+    foreach {unit inkey} {A TGIN B TGIN F TGINF} {
         set bot BOT$unit$side
         lappend nswitch [list nfet_01v8_lvt $inkey SAMPLE [list $in $bot]]
         lappend nswitch [list nfet_01v8_lvt $inkey TAPSAMPLE [list $tap $bot]]
