@@ -25,7 +25,7 @@ set size {
 set lineY 80.0
 set devGap 1.2
 set groupGap 4.0
-set trackPitch 0.8
+set trackPitch 0.7
 set capPitch 10.6
 set capRow 9.0
 
@@ -120,15 +120,73 @@ proc taprect {kind x1 y1 x2 y2 {metal 1}} {
     }
 }
 
+# join the listed nets across the devices placed since stub number first, on metal3
+# bars under the line for strip taps and on straps over it for gate taps and for the
+# nets listed in above, so that a net leaves with one stub instead of one a device.
+# A step of two leaves a free row between the bars of two nets.
+set upper 0
+proc merge {first nets {above {}} {step 1}} {
+    global lineY stubs upper
+    set keep [lrange $stubs 0 [expr {$first - 1}]]
+    set taps {}
+    set top 0
+    foreach s [lrange $stubs $first end] {
+        lassign $s net x ytop
+        set side [expr {$ytop > $lineY + 2.0 || $net in $above ? "up" : "down"}]
+        if {$side eq "up" && $ytop > $top} {set top $ytop}
+        if {$net in $nets || $net in $above} {
+            dict lappend taps [list $net $side] [list $x $ytop]
+        } else {
+            lappend keep $s
+        }
+    }
+    set ends {up {} down {}}
+    dict for {key points} $taps {
+        lassign $key net side
+        set points [lsort -real -index 0 $points]
+        lassign [lindex $points 0] a
+        lassign [lindex $points end] b
+
+        # first free row on this side, three at most under the line
+        set rows [dict get $ends $side]
+        set row 0
+        while {$row < [llength $rows] && [lindex $rows $row] > $a - 1.0} {incr row}
+        if {$side eq "down" && $row * $step > 2} {error "too many bars under the line at $net"}
+        if {$row == [llength $rows]} {lappend rows $b} else {lset rows $row $b}
+        dict set ends $side $rows
+
+        if {$side eq "down"} {
+            set by [expr {$lineY - 0.6 - $row * $step * 0.8}]
+            lappend keep [list $net $a $by]
+        } else {
+            set by [expr {max($top + 0.6, $upper + 0.8) + $row * $step * 0.8}]
+            lappend keep [list $net {*}[lindex $points 0]]
+        }
+        rect metal3 [expr {$a - 0.2}] [expr {$by - 0.2}] [expr {$b + 0.2}] [expr {$by + 0.2}]
+        foreach point $points {
+            lassign $point x ytop
+            rect metal2 [expr {$x - 0.14}] [expr {min($by, $ytop - 0.32) - 0.185}] \
+                [expr {$x + 0.14}] [expr {max($by + 0.185, $ytop)}]
+            rect via2 [expr {$x - 0.14}] [expr {$by - 0.14}] [expr {$x + 0.14}] [expr {$by + 0.14}]
+        }
+    }
+    set stubs $keep
+    if {[llength [dict get $ends up]]} {
+        set upper [expr {max($top + 0.6, $upper + 0.8) + ([llength [dict get $ends up]] - 1) * $step * 0.8}]
+    }
+}
+
 # a group of devices with its own tap strip (and n-well for PMOS)
-proc group {kind tapnet body} {
+proc group {kind tapnet body {joined {}} {step 1}} {
     global cursor lineY groupGap
     set x0 $cursor
     set height 0
+    set first [llength $::stubs]
     foreach device $body {
         set h [mos {*}$device]
         if {$h > $height} {set height $h}
     }
+    if {[llength $joined]} {merge $first $joined {} $step}
     set x1 [expr {$cursor - $::devGap}]
     set ty [expr {$lineY - 1.2}]
     taprect $kind [expr {$x0 - 0.9}] $ty [expr {$x1 + 0.8}] [expr {$ty + 0.41}]
@@ -170,28 +228,40 @@ snap internal
 cellname rename (UNNAMED) mdac1
 load mdac1
 
-# OTA: PMOS sources and cascodes, interdigitated input pair, NMOS sinks and top-plate switches
+# OTA from left to right: NMOS bias, PMOS bias and tail source, replica pair,
+# interdigitated input pair, NMOS sinks and cascodes, PMOS cascodes and sources
 # source and drain nets of the strips, left to right
 proc alt {s d nf} {
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} { lappend strips [expr {$k % 2 ? $d : $s}] }
     return $strips
 }
-set otap [list \
+set nbias [list \
+    [list nfet_01v8 MCPS VBN [alt VSSA VCASP 2]] \
+    [list nfet_01v8 MBPS VBN [alt VSSA VBP 2]] \
+    [list nfet_01v8 MCNT VCASN [alt VSSA NTRIODE 1]] \
+    [list nfet_01v8 MCND VCASN [alt NTRIODE VCASN 2]] \
+    [list nfet_01v8 MRCASN VCASN [alt RFOLD CMREF 2]] \
+    [list nfet_01v8 MRCM CMREF [alt VSSA RFOLD 1]] \
+    [list nfet_01v8 MRSINK VBN [alt VSSA RFOLD 2]] \
+    [list nfet_01v8 MBND VBN [alt VSSA VBN 2]] \
+]
+set pbias [list \
     [list pfet_01v8_lvt MBIAS IBIAS [alt VDDA IBIAS 2]] \
     [list pfet_01v8_lvt MBN IBIAS [alt VDDA VBN 2]] \
-    [list pfet_01v8_lvt MRTAIL IBIAS [alt VDDA RTAIL 2]] \
     [list pfet_01v8 MRTOP VBP [alt VDDA RTOP 2]] \
     [list pfet_01v8_lvt MRCASP VCASP [alt RTOP CMREF 2]] \
     [list pfet_01v8_lvt MCN IBIAS [alt VDDA VCASN 2]] \
     [list pfet_01v8 MBPD VBP [alt VDDA VBP 2]] \
     [list pfet_01v8_lvt MCPT VCASP [alt VDDA PTRIODE 1]] \
     [list pfet_01v8_lvt MCPD VCASP [alt PTRIODE VCASP 2]] \
-    [list pfet_01v8 MTOPSRC VBP [alt VDDA OTATOPN 8]] \
-    [list pfet_01v8_lvt MCASP VCASP [alt OTATOPN OUTN 8]] \
-    [list pfet_01v8_lvt MCASP VCASP [alt OTATOPP OUTP 8]] \
-    [list pfet_01v8 MTOPSRC VBP [alt VDDA OTATOPP 8]] \
+    [list pfet_01v8_lvt MRTAIL IBIAS [alt VDDA RTAIL 2]] \
     [list pfet_01v8_lvt MTAIL IBIAS [alt VDDA TAIL 20]] \
+]
+# replica input devices in a well of their own on RTAIL, one on each summing node
+set rpair [list \
+    [list pfet_01v8_lvt MRIN SUMN {RFOLD RTAIL}] \
+    [list pfet_01v8_lvt MRIN SUMP {RTAIL RFOLD}] \
 ]
 # each input device is drawn as single fingers, interleaved with the other side's
 lassign [dict get $size MIN] wtot l nf
@@ -206,31 +276,31 @@ lappend pair [list pfet_01v8_lvt MINF TAIL {TAIL TAIL}]
 set otan [list \
     [list nfet_01v8 MTOP PHSE {SUMN VCMI}] \
     [list nfet_01v8 MTOP PHSE {SUMP VCMI}] \
-    [list nfet_01v8 MSINK VBN [alt VSSA FOLDN 8]] \
-    [list nfet_01v8 MCASN VCASN [alt FOLDN OUTN 4]] \
     [list nfet_01v8 MCM CMC [alt VSSA FOLDN 2]] \
     [list nfet_01v8 MCM CMC [alt VSSA FOLDP 2]] \
-    [list nfet_01v8 MCASN VCASN [alt FOLDP OUTP 4]] \
+    [list nfet_01v8 MSINK VBN [alt VSSA FOLDN 8]] \
     [list nfet_01v8 MSINK VBN [alt VSSA FOLDP 8]] \
-    [list nfet_01v8 MBND VBN [alt VSSA VBN 2]] \
-    [list nfet_01v8 MRSINK VBN [alt VSSA RFOLD 2]] \
-    [list nfet_01v8 MRCM CMREF [alt VSSA RFOLD 1]] \
-    [list nfet_01v8 MRCASN VCASN [alt RFOLD CMREF 2]] \
-    [list nfet_01v8 MCND VCASN [alt NTRIODE VCASN 2]] \
-    [list nfet_01v8 MCNT VCASN [alt VSSA NTRIODE 1]] \
-    [list nfet_01v8 MBPS VBN [alt VSSA VBP 2]] \
-    [list nfet_01v8 MCPS VBN [alt VSSA VCASP 2]] \
+    [list nfet_01v8 MCASN VCASN [alt FOLDN OUTN 4]] \
+    [list nfet_01v8 MCASN VCASN [alt FOLDP OUTP 4]] \
 ]
-lassign [group n VDDA $otap] x0 - h0
-lassign [group n TAIL $pair] - - h1
-# replica input devices in a well of their own on RTAIL, one on each summing node
-set rpair [list \
-    [list pfet_01v8_lvt MRIN SUMN {RFOLD RTAIL}] \
-    [list pfet_01v8_lvt MRIN SUMP {RTAIL RFOLD}] \
+set otap [list \
+    [list pfet_01v8_lvt MCASP VCASP [alt OTATOPN OUTN 8]] \
+    [list pfet_01v8_lvt MCASP VCASP [alt OTATOPP OUTP 8]] \
+    [list pfet_01v8 MTOPSRC VBP [alt VDDA OTATOPN 8]] \
+    [list pfet_01v8 MTOPSRC VBP [alt VDDA OTATOPP 8]] \
 ]
-lassign [group n RTAIL $rpair] - - h3
-lassign [group p VSSA $otan] - x1 h2
-guard $x0 $x1 [expr {max($h0, $h1, $h2, $h3)}]
+
+# start the line so that the input pair sits over the middle of the capacitor array
+set cursor -71.5
+lassign [group p VSSA $nbias] x0 - h0
+lassign [group n VDDA $pbias] - - h1
+set first [llength $stubs]
+lassign [group n RTAIL $rpair] - - h2
+lassign [group n TAIL $pair {TAIL FOLDN FOLDP}] - - h3
+lassign [group p VSSA $otan] - - h4
+merge $first {} {SUMP SUMN} 2
+lassign [group n VDDA $otap] - x1 h5
+guard $x0 $x1 [expr {max($h0, $h1, $h2, $h3, $h4, $h5)}]
 set cursor [expr {$cursor + 3.0}]
 
 # output switches and common-mode feedback inside their own guard ring
@@ -252,32 +322,36 @@ foreach {a b en enb} {
 foreach {a b en} {CTOPP CMREF PHS   CTOPN CMREF PHS   CTOPP CMC PHA   CTOPN CMC PHA} {
     lappend cmfbn [list nfet_01v8_lvt MCMTOP $en [list $a $b]]
 }
-lassign [group p VSSA $cmfbn] x0 - h0
-lassign [group n VDDA $cmfbp] - x1 h1
+lassign [group p VSSA $cmfbn {OUTP OUTN} 2] x0 - h0
+lassign [group n VDDA $cmfbp {OUTP OUTN} 2] - x1 h1
 guard $x0 $x1 [expr {max($h0, $h1)}]
 set cursor [expr {$cursor + 3.0}]
 
-# input, tap and reference switches
+# input, tap and reference switches, kept together for each bottom plate
+# unit a follows DL and unit b DH, and an N-side unit takes the opposite reference
 set nswitch {}
 set pswitch {}
-foreach side {P N} {
+foreach {side on off} {
+    P {A DLONB B DHONB} {A DLOFF B DHOFF}
+    N {A DLOFFB B DHOFFB} {A DLON B DHON}
+} {
     set in [expr {$side eq "P" ? "INP" : "INN"}]
     set tap TAP$side
     foreach {unit inkey} {A TGIN B TGIN F TGINF} {
-        lappend nswitch [list nfet_01v8_lvt $inkey SAMPLE [list $in BOT$unit$side]]
-        lappend nswitch [list nfet_01v8_lvt $inkey TAPSAMPLE [list $tap BOT$unit$side]]
-        lappend pswitch [list pfet_01v8_lvt ${inkey}P SAMPLEB [list $in BOT$unit$side]]
-        lappend pswitch [list pfet_01v8_lvt ${inkey}P TAPSAMPLEB [list $tap BOT$unit$side]]
+        set bot BOT$unit$side
+        lappend nswitch [list nfet_01v8_lvt $inkey SAMPLE [list $in $bot]]
+        lappend nswitch [list nfet_01v8_lvt $inkey TAPSAMPLE [list $tap $bot]]
+        lappend pswitch [list pfet_01v8_lvt ${inkey}P SAMPLEB [list $in $bot]]
+        lappend pswitch [list pfet_01v8_lvt ${inkey}P TAPSAMPLEB [list $tap $bot]]
+        if {$unit ne "F"} {
+            lappend nswitch [list nfet_01v8 MREFL [dict get $off $unit] [list $bot REFN]]
+            lappend pswitch [list pfet_01v8_lvt MREFH [dict get $on $unit] [list $bot REFP]]
+        }
     }
 }
-
-# unit a follows DL and unit b DH, and an N-side unit takes the opposite reference
-foreach {bot on off} {BOTAP DLONB DLOFF BOTBP DHONB DHOFF BOTAN DLOFFB DLON BOTBN DHOFFB DHON} {
-    lappend pswitch [list pfet_01v8_lvt MREFH $on [list $bot REFP]]
-    lappend nswitch [list nfet_01v8 MREFL $off [list $bot REFN]]
-}
-group p VSSA $nswitch
-group n VDDA $pswitch
+set joined {INP INN TAPP TAPN BOTAP BOTBP BOTFP BOTAN BOTBN BOTFN}
+group p VSSA $nswitch $joined
+group n VDDA $pswitch $joined
 
 # standard cells for the switch enables and reference selects
 # pin points on each cell's li1, far enough apart for one metal2 stub each
@@ -409,30 +483,46 @@ foreach net {OUTP OUTN} {
     set x [expr {$x + 8.6}]
 }
 
-# routing channel: one metal3 track a net, the capacitor nets nearest the array and
-# the two sides' bottom-plate nets apart, because their coupling loads the stage ahead
-set order {
+# join each side's feedback and output capacitors on a metal4 jumper under the
+# channel, so that one drop crosses it: the feedback plates' drop nearest their
+# switches, and the outputs' drop between the CMC drops, away from the refresh
+# capacitor drops that carry the other output in the amplify phase
+foreach {net level keep} {BOTFP 0.3 end OUTP 0.3 0 BOTFN 2.0 end OUTN 2.0 0} {
+    set own [lsort -real -index 1 [lsearch -all -inline -exact -index 0 $drops $net]]
+    set drops [lsearch -all -inline -not -exact -index 0 $drops $net]
+    set jy [expr {$capTop + $level}]
+    foreach d $own {
+        lassign $d - x ybot
+        rect via4 [expr {$x - 0.59}] [expr {$jy - 0.59}] [expr {$x + 0.59}] [expr {$jy + 0.59}]
+        if {$d ne [lindex $own $keep]} {
+            rect metal5 [expr {$x - 0.8}] $ybot [expr {$x + 0.8}] [expr {$jy + 0.8}]
+        }
+    }
+    rect metal4 [lindex $own 0 1] [expr {$jy - 0.2}] [lindex $own end 1] [expr {$jy + 0.2}]
+    lappend drops [lindex $own $keep]
+}
+
+# routing channel, from the top. Each side's output and feedback bottom plate sit
+# together next to their many stubs, and the summing nodes at the bottom next to
+# their capacitors, each side apart from the other and from the rest.
+set top {GAP GAP OUTN BOTFN GAP GAP SHIELD GAP GAP BOTFP OUTP GAP GAP GAP GAP}
+set middle {
     DL DLB DH DHB DLON DLONB DLOFF DLOFFB DHON DHONB DHOFF DHOFFB
     PHS PHSB PHSE PHA PHAB SAMPLE SAMPLEB TAPSAMPLE TAPSAMPLEB CAL CALB DEN
     VDDA VCM VCMI REFP REFN IBIAS VBN VBP VCASN VCASP NTRIODE PTRIODE
     CMC CMREF CBOTP CBOTN CTOPP CTOPN FOLDN FOLDP OTATOPN OTATOPP TAIL
     RTAIL RFOLD RTOP
-    INP TAPP BOTAP BOTBP BOTFP VSSA BOTFN BOTBN BOTAN TAPN INN
-    SHIELD GAP OUTN GAP SHIELD GAP OUTP GAP SHIELD GAP SUMN GAP SHIELD GAP SUMP GAP SHIELD
 }
+# the two sides' sampling bottom-plate nets stay apart, because their coupling
+# loads the stage ahead
+set sampling {GAP TAPP GAP INP BOTAP BOTBP GAP GAP VSSA GAP GAP BOTBN BOTAN INN GAP TAPN GAP}
+set summing {SHIELD GAP GAP SUMN GAP GAP SHIELD GAP GAP SUMP}
 set chTop [expr {$lineY - 3.5}]
-set track {}
-set i 0
-foreach net $order {
-    if {$net eq "GAP"} {incr i; continue}
-    if {$net eq "SHIELD"} {set net SHIELD$i}
-    dict set track $net [expr {$chTop - $i * $trackPitch}]
-    incr i
-}
+
+# horizontal extent of each net
 set span {}
 foreach s [concat $stubs $drops] {
     lassign $s net x
-    if {![dict exists $track $net]} { error "net $net has no track" }
     if {[dict exists $span $net]} {
         lassign [dict get $span $net] a b
         dict set span $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
@@ -440,7 +530,46 @@ foreach s [concat $stubs $drops] {
         dict set span $net [list $x $x]
     }
 }
-# VSSA shields between the summing nodes and outputs, tied together past the line's end
+
+# one track a net, except that nets in the middle share a track where they do not overlap
+set track {}
+set i 0
+foreach net $top {
+    if {$net eq "SHIELD"} {set net SHIELD$i}
+    if {$net ne "GAP"} {dict set track $net [expr {$chTop - $i * $trackPitch}]}
+    incr i
+}
+set shared {}
+foreach net $middle {
+    lassign [dict get $span $net] a b
+    set slot 0
+    while {$slot < [llength $shared] && [lindex $shared $slot 1] > $a - 2.4} {incr slot}
+    if {$slot == [llength $shared]} {
+        lappend shared [list $i $b]
+        incr i
+    } else {
+        lset shared $slot 1 $b
+    }
+    dict set track $net [expr {$chTop - [lindex $shared $slot 0] * $trackPitch}]
+}
+foreach net $sampling {
+    if {$net ne "GAP"} {dict set track $net [expr {$chTop - $i * $trackPitch}]}
+    incr i
+}
+
+# summing nodes on the lowest tracks, to keep their capacitor drops short
+if {$i > 78 - [llength $summing]} {error "channel needs [expr {$i + [llength $summing]}] tracks"}
+set i [expr {78 - [llength $summing]}]
+foreach net $summing {
+    if {$net eq "SHIELD"} {set net SHIELD$i}
+    if {$net ne "GAP"} {dict set track $net [expr {$chTop - $i * $trackPitch}]}
+    incr i
+}
+dict for {net ends} $span {
+    if {![dict exists $track $net]} {error "net $net has no track"}
+}
+
+# VSSA shields between the two sides' outputs and summing nodes, tied together past the line's end
 set tie [expr {$lineEnd + 1.0}]
 dict set span VSSA [list [lindex [dict get $span VSSA] 0] $tie]
 set shields [list [dict get $track VSSA]]
@@ -486,7 +615,7 @@ foreach net $ports {
     label $net c metal3
     port make
 }
-set ty [expr {$chTop - [llength $order] * $trackPitch}]
+set ty [expr {$chTop - $i * $trackPitch}]
 rect metal3 -1.0 [expr {$ty - 0.2}] -0.2 [expr {$ty + 0.2}]
 label PHSEB c metal3
 port make
