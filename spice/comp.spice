@@ -47,24 +47,17 @@ Cwgn gn VSSA 1f
 * capacitance. Diode loads only pull up, so a pumped output floated above
 * VDDA, followed the tail down at the strobe and inverted decisions with
 * overdrive of hundreds of millivolts at ff_hot. A resistor pulls the output
-* back either way.
-* The tail, biased from VCM at l = 16, draws about 1.3 uA at tt. The 400 kohm
-* loads (xhigh_po, 2.6 kohm a square, 157 squares) drop about 0.26 V at every
+* back either way, within about 15 ns.
+* The tail, biased from VCM at l = 16, draws about 0.9 uA at tt. The 600 kohm
+* loads (xhigh_po, 2.5 kohm a square, 234 squares) drop about 0.26 V at every
 * corner, because the current and the sheet resistance move in opposite
-* directions, and give a gain near 7. The 4/1 pair holds the preamplifier's
-* own offset sigma near 5 mV.
-* The 2 x 2 um MIMs and a 3 fF wire estimate hold the reset pump to 0.15 V
-* over VDDA at ff_hot, which keeps the pair within its 1.95 V drain range,
-* and set a time constant of 6 to 11 ns over the corners.
-XPT ptail VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.58 l=16 ad=0.46 as=0.46 pd=3.74 ps=3.74
+* directions, and give a gain near 7 with a time constant under 10 ns. The
+* 4/1 pair holds the preamplifier's own offset sigma near 5 mV.
+XPT ptail VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.05 l=16 ad=0.3 as=0.3 pd=2.62 ps=2.62
 XP1 pa gp ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 pb gn ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP3 VDDA pa VSSA sky130_fd_pr__res_xhigh_po_0p35 l=55
-XP4 VDDA pb VSSA sky130_fd_pr__res_xhigh_po_0p35 l=55
-XCA pa VSSA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCB pb VSSA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Cwpa pa VSSA 3f
-Cwpb pb VSSA 3f
+XP3 VDDA pa VSSA sky130_fd_pr__res_xhigh_po_0p35 l=82
+XP4 VDDA pb VSSA sky130_fd_pr__res_xhigh_po_0p35 l=82
 
 * tail switch
 XMT tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -72,8 +65,9 @@ XMT tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * input pair
 * The preamplifier inverts, so each side takes the other side's output.
 * Half the width of a 4/0.3 pair halves the gate capacitance that pumps the
-* preamplifier outputs at reset. A 2/0.15 pair pumped less but raised the
-* offset's 3 sigma to 31 mV at ff_hot.
+* preamplifier outputs at reset, to at most 0.8 V over VDDA for a few
+* nanoseconds at ff_hot. A 2/0.15 pair pumped less but raised the offset's
+* 3 sigma to 31 mV at ff_hot.
 XM1 da pb tail VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2 db pa tail VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
