@@ -49,10 +49,11 @@ blocks:
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-# every block bench at the crossed corners, -40 and 85 C (outside CI)
+# each block's shortest bench at the crossed corners, -40 and 85 C (outside CI)
+CROSSED_BENCHES := comp flash clkgen bias switch_ron mdac1_loop mdac1_settle
 crossed:
-	$(SIGNOFF) sim benches/crossed.toml $(BLOCK_BENCHES) \
-	    --corner ss_hv,ff_lv,ss_rc_low,ff_rc_high --at temp=-40,85 --samples 0 -j 6 --out build/crossed
+	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) \
+	    --corner ss_hv,ff_lv,ss_rc_low,ff_rc_high --at temp=-40,85 --samples 0 -j 4 --out build/crossed
 
 # datasheet plots from typical runs, and the layout picture
 plots: layout

@@ -6,10 +6,11 @@ arithmetic (cases 1 to 9). The first transistor cut was then read netlist by
 netlist and its plan changes read once more (cases 10 to 21), and the changed
 comparator, flash strobe and simulation settings were given to a fresh reader
 with the specification and the plan, who worked cases through them by hand
-(cases R1 to R4). Cases P1 to P4 were found by the project's own benches
-during the first cut. Each table keeps every case that held, what was done
-about it and the test or run that covers it. A case marked *open* is on
-``signoff/pending``.
+(cases R1 to R4). The comparator was read again after its preamplifier's
+loads became resistors (cases R8 to R14). Cases P1 to P5 were found by the
+project's own benches and runs. Each table keeps every case that held, what
+was done about it and the test or run that covers it. A case marked *open*
+is on ``signoff/pending``.
 
 Review of the plan
 ------------------
@@ -142,6 +143,20 @@ Found by the project's benches
        (stage two from falling-edge registers), and the stage latches the
        forced code at the end of sampling.
      - ``rtl`` bench; converter calibration at every corner.
+   * - P5
+     - At every reset the StrongARM's tail rises to near VDDA and pumps the
+       latch pair's gates, which are the preamplifier outputs. Diode loads
+       only pull up, so an output whose side carried no current floated up
+       to 2.4 V at ff_hot, followed the tail down at the strobe and inverted
+       decisions with 0.5 V of overdrive (14.94 dB at ff_hot).
+     - serious
+     - Resistor loads (xhigh_po) pull the outputs back either way, a latch
+       pair of half the width halves the pump, and small MIMs on the outputs
+       hold it near VDDA (R8). The comparator bench takes three decisions
+       450 mV from the trip point and reports the highest preamplifier
+       output above VDDA before each strobe.
+     - ``comp`` row ``comp_preamp_over`` at every corner (465 mV over VDDA
+       at ff_hot before the fix, see R9); ``sndr_corners``.
 
 Changes to the plan
 -------------------
@@ -358,3 +373,84 @@ The last reading also noted that the preamplifier's time constant (an
 estimated 8 to 14 ns) leaves the outer flash comparators recovering from
 saturation at the start of each PH1. No bench measures this on its own. The
 converter runs cover it through their SNDR.
+
+Review of the resistor-loaded comparator
+----------------------------------------
+
+The comparator with resistor loads (P5), the specification and the plan were
+read by a fresh reader, who worked the cases below by hand from the netlists,
+the kit's models and the runs on record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - R8
+     - The reset pump lifted the preamplifier outputs to about 2.7 V at
+       ff_hot, so the preamplifier pair saw 2.15 V from drain to source and
+       up to 2.36 V from drain to gate in the outer flash comparators,
+       beyond the devices' 1.95 V range.
+     - moderate
+     - A 2 x 2 um MIM and a 3 fF wire estimate on each output, with the
+       current raised by half and the loads cut to two thirds to keep the
+       time constant (6 to 11 ns). The pump is now about 0.15 V over VDDA at
+       ff_hot (scratch runs of commit b498574).
+     - ``comp`` row ``comp_preamp_over``; no row bounds the peak during
+       reset, which was read from scratch runs.
+   * - R9
+     - ``comp_overdrive`` passes the diode-loaded cut at every corner, so it
+       does not show the fault that P5 found.
+     - moderate
+     - ``comp_preamp_over`` is the row that fails the diode loads (251 mV at
+       tt and 465 mV at ff_hot before the fix). ``comp_overdrive`` stays as a
+       check of large-signal decisions. With the MIMs in place a diode-loaded
+       copy no longer floats above VDDA, so it was not kept as a planted
+       fault.
+     - ``comp_preamp_over``; ``sndr_corners``.
+   * - R10
+     - The offset's mean and 3 sigma at ff_hot is close to the flash's 30 mV
+       threshold budget, because the preamplifier's gain is lowest there.
+     - moderate
+     - Not fixed. 29.2 mV at ff_hot, 24.2 mV at tt and 21.0 mV at ss_cold
+       over 20 samples. More gain from larger loads would slow the recovery
+       in R12. The flash's own mismatch row is not built.
+     - ``comp_offset``; ``flash_mismatch_in_flash`` (open).
+   * - R11
+     - The preamplifier outputs had no wire estimate.
+     - minor
+     - 3 fF a side, beside the MIMs.
+     - ``comp`` and ``flash`` benches.
+   * - R12
+     - No bench measures the outer flash comparators' recovery from
+       saturation while stage six's residue arrives. The estimated error is
+       0.4 to 3 mV at ss_cold, always outward.
+     - minor
+     - Not built. The converter runs cover it through their SNDR.
+     - ``sndr_corners``.
+   * - R13
+     - The README credited the supply-ripple figure to a later commit than
+       the run that made it.
+     - minor
+     - Each figure names its run.
+     - README.
+   * - R14
+     - The sub-ADC decides about one preamplifier time constant after the
+       MDAC samples, so an input near 5 MHz moves by 120 to 185 mV in that
+       time, beyond the +-Vref/4 redundancy. At the 1.09 MHz test tone it is
+       about 40 mV.
+     - minor
+     - The specification states no input bandwidth. The datasheet is to
+       state the limit.
+     - Datasheet (not written).
+
+The reader found these cases hold: output levels, gain and headroom at
+ss_cold, the decay of the pump before the strobe, the sign of the decision
+at the strobe with resistor loads, kickback into stage six, resistor
+mismatch, supply ripple on the outputs, power, delay and the common-mode
+shift.
+

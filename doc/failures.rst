@@ -314,3 +314,34 @@ not committed). The preamplifier current alone is not the cause. The input
 pair of the latch acts as a source follower into the floating tail during
 reset, so it bootstraps its own gates, and the next step is to break that
 loop (a clamp on the preamplifier outputs, or a tail held during reset).
+
+The third attempt found the cause in a 16-period run at ff_hot with stage
+one's comparator nodes saved. At the strobe of a sample with 0.53 V of
+overdrive, the output of the preamplifier side that carried no current sat
+at 2.38 V and the latch tail at 1.95 V. When the tail fell, that output,
+held only by its gate capacitance, followed it down by 1 V, while the other
+output, held by its conducting diode load, moved half as far. The side that
+should have won lost, so the decision was inverted. A scratch bench showed
+outputs pumped to 2.1 V at tt as well, on a 1.8 V supply. The fix is a pair of 600 kohm xhigh_po loads, which pull an
+output back from either side within about 15 ns, with the preamplifier
+current raised to about 0.9 uA and a latch pair of half the width (commit
+8e5b42c). The outputs still rise up to 0.8 V over VDDA for a few
+nanoseconds at each reset, but sit at VDDA or below before every strobe. The
+converter gave 47.51 dB at ff_hot, 48.59 dB at tt and 48.20 dB at ss_cold
+(converter runs of commit 8e5b42c). A 2/0.15 latch pair pumped less but
+raised the comparator offset's mean and 3 sigma to 31.0 mV at ff_hot,
+against 26.2 mV for 2/0.3 (comparator mismatch runs, 20 samples). The
+comparator bench now takes three decisions 450 mV from the trip point and
+reports the highest preamplifier output over VDDA before each strobe:
+465 mV at ff_hot and 251 mV at tt for the diode loads, and under 0.3 mV for
+the resistors.
+
+A reading of the resistor-loaded cut found that the reset pump still lifted
+the preamplifier outputs to about 2.7 V at ff_hot for a few nanoseconds,
+which put 2.15 V across the preamplifier pair, beyond its 1.95 V range. A
+small clamp device (an LVT PMOS from each output to VDDA) only cut the peak
+from 2.98 to 2.71 V in a scratch run with the 4/0.3 pair, because it could
+not conduct fast enough. A 2 x 2 um MIM and a 3 fF wire estimate on each
+output cut the pump to about 0.15 V over VDDA (2.04 V peak at ff_hot in the
+same scratch bench), with half again the current and loads of two thirds
+the value to keep the time constant (commit b498574).

@@ -1,0 +1,95 @@
+Crossed corners
+===============
+
+The locked corners pair slow devices with the low supply and cold, and fast
+devices with the high supply and hot. The block benches were also run once,
+outside CI, at the crossings that the specification's ranges allow, to find
+a block that only works when its errors line up. The corners are defined in
+``benches/crossed.toml`` and the run is ``make crossed``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDDA
+     - Resistors and capacitors
+   * - ss_hv
+     - ss
+     - 1.9 V
+     - high
+   * - ff_lv
+     - ff
+     - 1.7 V
+     - low
+   * - ss_rc_low
+     - ss
+     - 1.7 V
+     - low
+   * - ff_rc_high
+     - ff
+     - 1.9 V
+     - high
+
+Each corner was run at -40 and 85 C, with the shortest bench of each block
+and no mismatch samples: ``comp`` (comparator), ``flash`` (flash and ladder
+thresholds), ``clkgen``, ``bias``, ``switch_ron`` (transmission gates), and
+``mdac1_loop`` and ``mdac1_settle`` (OTA, CMFB and stage one). The start-up
+and multi-stage loop benches were not run at these corners, and neither were
+the comparator's mismatch samples or the converter.
+
+Every row of these benches was met at all eight points (``make crossed`` at
+commit 8e5b42c, and ``comp`` and ``flash`` again at commit b498574 after the
+comparator's last change). The worst values were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+   * - settle_s1
+     - <= 45 ns
+     - 26.6 ns
+     - ff_rc_high, 85 C
+   * - pm_s1 / cm_pm_s1
+     - >= 60 / >= 45 deg
+     - 83.9 / 73.4 deg
+     - ss_rc_low, -40 C
+   * - clk_nonoverlap / clk_early_lead
+     - >= 1 / >= 0.3 ns
+     - 1.40 / 0.38 ns
+     - ff_rc_high, -40 C
+   * - clk_flash_lead
+     - >= 1 ns
+     - 1.27 ns
+     - ff_rc_high, -40 C
+   * - clk_high / clk_edge / clk_skew
+     - >= 47 / <= 0.5 / <= 0.1 ns
+     - 47.55 / 0.34 / 0.059 ns
+     - ss_rc_low and ss_hv
+   * - bias_error / bias_vcmi_ripple
+     - <= 5 % / <= 1.2 mV
+     - 1.00 % / 0.74 mV
+     - ss_rc_low
+   * - comp_delay / comp_ready
+     - <= 1 ns
+     - 0.58 / 0.36 ns
+     - ss_rc_low, -40 C
+   * - comp_power / comp_cm_shift
+     - <= 5.3 uW / <= 5 mV
+     - 4.39 uW / 0.5 mV
+     - ff_rc_high, 85 C and every point
+   * - comp_overdrive / comp_preamp_over
+     - 0 / <= 20 mV
+     - 0 / 0.56 mV
+     - every point, ss_hv at 85 C
+   * - flash_thresholds / flash_bubbles
+     - <= 15 mV / 0
+     - within 5 mV / 0
+     - every point
+   * - switch_ron
+     - <= 2500 ohm
+     - 1980 ohm
+     - ss_rc_low, -40 C

@@ -25,20 +25,19 @@ after that correction.
 ## Results
 
 The figures below come from `signoff sim` runs of the schematics at commit
-f74a189 and later on 2026-12-20 (converter and supply ripple: runs of
-f74a189; comparator: runs of 6517ce8; flash: runs of 04f8919; loops,
-settling, start-up, clock, bias and switches: runs of f74a189), which the whole
-sign-off run repeats. Stage one's drawn layout is signed off on its own in
+f74a189 and later on 2026-12-20 (converter, supply ripple, comparator and
+flash: runs of 8e5b42c; loops, settling, start-up, clock, bias and switches:
+runs of f74a189), which the whole sign-off run repeats. Stage one's drawn layout is signed off on its own in
 `signoff/mdac1.toml`, and its rows name the extraction. The worst value over
 corners (and temperatures, where a row has them) is given. Rows marked open
 are on `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Worst at | Source | Status |
 | --- | --- | --- | --- | --- | --- |
-| sndr_typ, calibrated SNDR | >= 46 dB | 48.21 dB (margin 2.2 dB) | tt | schematic | met |
-| sndr_corners | >= 43 dB | 14.94 dB (48.21 at tt, 48.86 at ss_cold) | ff_hot | schematic | open |
+| sndr_typ, calibrated SNDR | >= 46 dB | 48.59 dB (margin 2.6 dB) | tt | schematic | met |
+| sndr_corners | >= 43 dB | 47.51 dB (margin 4.5 dB; 48.59 at tt, 48.20 at ss_cold) | ff_hot | schematic | met |
 | sndr_ripple, 50 mV at 2.5 MHz on VDDA | >= 44 dB | 45.61 dB (margin 1.6 dB) | tt | schematic | met |
-| power, every supply and reference | <= 12 mW | 3.58 mW | tt | schematic | met |
+| power, every supply and reference | <= 12 mW | 3.59 mW | tt | schematic | met |
 | settle_s1, stage one residue to 0.1% | <= 45 ns | 25.9 ns | ss_cold, 85 C | schematic | met |
 | settle_s1 on the extraction | <= 45 ns | 40.1 ns | tt, 27 C (only point run) | extraction | not judged |
 | gain_s1, stage one closed-loop gain shortfall | 0 to 0.5 % | 0.444 % | ff_hot | extraction | met |
@@ -47,7 +46,7 @@ are on `signoff/pending` with their reasons.
 | pm_loops, stages two, three and six | >= 60 deg | 81.0 deg | ss_cold, -40 C | schematic | met |
 | cm_pm_loops | >= 45 deg | 72.3 deg | ss_cold, -40 C | schematic | met |
 | startup, common mode within 10 mV | <= 2000 ns | 1047 ns | ss_cold, -40 C | schematic | met |
-| comp_offset, mean and 3 sigma of 20 samples | +-50 mV | -22.8 mV | ss_cold | schematic | met |
+| comp_offset, mean and 3 sigma of 20 samples | +-50 mV | -26.2 mV | ff_hot | schematic | met |
 | rtl_bench, logic testbench failures | 0 | 0 (two listed misses) | Icarus | logic | met |
 | rtl_reset, unknown bits after reset | 0 | 0 | Icarus | logic | met |
 | model_agreement, inl, cal_recovery | | not built | | | open |
@@ -69,12 +68,13 @@ The project's own rows, from the same runs:
 | bias_vcmi_ripple, VCMI with 50 mV at 2.5 MHz on VDDA | <= 1.2 mV | 0.70 mV | met |
 | vcmi_pm, VCMI buffer loop | >= 60 deg | 70.8 deg (ff_hot, -40 C) | met |
 | startup_cm / startup_bias | <= 50 mV / <= 5 % | 14.4 mV / 0.96 % (ss_cold, -40 C) | met |
-| comp_delay / comp_ready / comp_power / comp_cm_shift | <= 1 ns / <= 1 ns / <= 5.3 uW / <= 5 mV | 0.75 / 0.52 ns / 2.06 uW / 0.5 mV | met |
+| comp_delay / comp_ready / comp_power / comp_cm_shift | <= 1 ns / <= 1 ns / <= 5.3 uW / <= 5 mV | 0.59 / 0.36 ns / 2.81 uW / 0.5 mV | met |
+| comp_overdrive / comp_preamp_over, 450 mV from the trip point | 0 / <= 20 mV | 0 / 0.005 mV | met |
 | flash_thresholds / flash_bubbles | <= 15 mV / 0 | within 5 mV / 0 | met |
 
 The four stage weights from the sequencer (W1(+1), W1(-1), W2(+1), W2(-1)),
-in LSB9, were 127.5, -127.5, 64 and -64 at tt and 127, -127.5, 63.5 and -64
-at ss_cold. The planted faults are caught: the swapped early clock driver
+in LSB9, were 128.5, -128.5, 64.5 and -64.5 at tt, 127.5, -127.5, 64 and
+-63.5 at ss_cold and 126.5, -126.5, 63.5 and -63.5 at ff_hot. The planted faults are caught: the swapped early clock driver
 (`tests/faults/clkgen_early_swapped.patch`) by clk_early_lead, and one of
 stage one's feedback capacitor units drawn as a sampling unit
 (`tests/faults/mdac1_cf_unit_on_cs.patch`) by LVS.
