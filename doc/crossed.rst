@@ -39,8 +39,8 @@ and multi-stage loop benches were not run at these corners, and neither were
 the comparator's mismatch samples or the converter.
 
 Every row of these benches was met at all eight points (``make crossed`` at
-commit 8e5b42c, and ``comp`` and ``flash`` again at commit b498574 after the
-comparator's last change). The worst values were:
+commit 8e5b42c, whose comparator is the current one). The worst values
+were:
 
 .. list-table::
    :header-rows: 1
@@ -75,16 +75,16 @@ comparator's last change). The worst values were:
      - ss_rc_low
    * - comp_delay / comp_ready
      - <= 1 ns
-     - 0.58 / 0.36 ns
-     - ss_rc_low, -40 C
+     - 0.63 / 0.39 ns
+     - ss_rc_low
    * - comp_power / comp_cm_shift
      - <= 5.3 uW / <= 5 mV
-     - 4.39 uW / 0.5 mV
-     - ff_rc_high, 85 C and every point
+     - 3.38 uW / 1.5 mV
+     - ff_rc_high, 85 C / ss_rc_low, -40 C
    * - comp_overdrive / comp_preamp_over
      - 0 / <= 20 mV
-     - 0 / 0.56 mV
-     - every point, ss_hv at 85 C
+     - 0 / 0.003 mV
+     - every point / ff_rc_high, -40 C
    * - flash_thresholds / flash_bubbles
      - <= 15 mV / 0
      - within 5 mV / 0

@@ -150,11 +150,12 @@ Found by the project's benches
        to 2.4 V at ff_hot, followed the tail down at the strobe and inverted
        decisions with 0.5 V of overdrive (14.94 dB at ff_hot).
      - serious
-     - Resistor loads (xhigh_po) pull the outputs back either way, a latch
-       pair of half the width halves the pump, and small MIMs on the outputs
-       hold it near VDDA (R8). The comparator bench takes three decisions
-       450 mV from the trip point and reports the highest preamplifier
-       output above VDDA before each strobe.
+     - Resistor loads (600 kohm of xhigh_po) pull the outputs back either
+       way, and a latch pair of half the width halves the pump, which still
+       reaches about 0.8 V over VDDA during reset (R8). The outputs are at or
+       below VDDA before every strobe. The comparator bench takes three
+       decisions 450 mV from the trip point and reports the highest
+       preamplifier output above VDDA before each strobe.
      - ``comp`` row ``comp_preamp_over`` at every corner (465 mV over VDDA
        at ff_hot before the fix, see R9); ``sndr_corners``.
 
@@ -391,40 +392,40 @@ the kit's models and the runs on record.
      - Fix, or reason for none
      - Covering test or run
    * - R8
-     - The reset pump lifted the preamplifier outputs to about 2.7 V at
-       ff_hot, so the preamplifier pair saw 2.15 V from drain to source and
-       up to 2.36 V from drain to gate in the outer flash comparators,
-       beyond the devices' 1.95 V range.
+     - The reset pump lifts the preamplifier outputs to about 2.7 V at
+       ff_hot for a few nanoseconds, so the preamplifier pair sees 2.15 V
+       from drain to source and up to 2.36 V from drain to gate in the outer
+       flash comparators, beyond the devices' 1.95 V range.
      - moderate
-     - A 2 x 2 um MIM and a 3 fF wire estimate on each output, with the
-       current raised by half and the loads cut to two thirds to keep the
-       time constant (6 to 11 ns). The pump is now about 0.15 V over VDDA at
-       ff_hot (scratch runs of commit b498574).
-     - ``comp`` row ``comp_preamp_over``; no row bounds the peak during
-       reset, which was read from scratch runs.
+     - *Open.* A 2 x 2 um MIM and a 3 fF wire estimate on each output held
+       the pump to 0.15 V over VDDA, but the converter's stage decisions then
+       came out wrong (1.05 dB at tt). With ``reltol`` at 1e-4 and no bypass
+       the same decisions were right, so the converter deck's solver
+       settings cannot follow that latch. The cut was withdrawn until they
+       can (see ``doc/failures.rst``).
+     - Scratch runs only. No row bounds the peak during reset.
    * - R9
      - ``comp_overdrive`` passes the diode-loaded cut at every corner, so it
        does not show the fault that P5 found.
      - moderate
      - ``comp_preamp_over`` is the row that fails the diode loads (251 mV at
        tt and 465 mV at ff_hot before the fix). ``comp_overdrive`` stays as a
-       check of large-signal decisions. With the MIMs in place a diode-loaded
-       copy no longer floats above VDDA, so it was not kept as a planted
-       fault.
+       check of large-signal decisions.
      - ``comp_preamp_over``; ``sndr_corners``.
    * - R10
      - The offset's mean and 3 sigma at ff_hot is close to the flash's 30 mV
        threshold budget, because the preamplifier's gain is lowest there.
      - moderate
-     - Not fixed. 29.2 mV at ff_hot, 24.2 mV at tt and 21.0 mV at ss_cold
+     - Not fixed. 26.2 mV at ff_hot, 23.3 mV at tt and 21.2 mV at ss_cold
        over 20 samples. More gain from larger loads would slow the recovery
        in R12. The flash's own mismatch row is not built.
      - ``comp_offset``; ``flash_mismatch_in_flash`` (open).
    * - R11
-     - The preamplifier outputs had no wire estimate.
+     - The preamplifier outputs have no wire estimate.
      - minor
-     - 3 fF a side, beside the MIMs.
-     - ``comp`` and ``flash`` benches.
+     - *Open.* The estimate (about 3 fF a side) went with the withdrawn cut
+       of R8.
+     - None.
    * - R12
      - No bench measures the outer flash comparators' recovery from
        saturation while stage six's residue arrives. The estimated error is

@@ -327,8 +327,9 @@ output back from either side within about 15 ns, with the preamplifier
 current raised to about 0.9 uA and a latch pair of half the width (commit
 8e5b42c). The outputs still rise up to 0.8 V over VDDA for a few
 nanoseconds at each reset, but sit at VDDA or below before every strobe. The
-converter gave 47.51 dB at ff_hot, 48.59 dB at tt and 48.20 dB at ss_cold
-(converter runs of commit 8e5b42c). A 2/0.15 latch pair pumped less but
+converter gave 47.51 dB at ff_hot, 48.59 dB at tt and 48.20 dB at ss_cold,
+and 44.55 dB under supply ripple against 45.61 dB before the change
+(converter and supply-ripple runs of commit 8e5b42c). A 2/0.15 latch pair pumped less but
 raised the comparator offset's mean and 3 sigma to 31.0 mV at ff_hot,
 against 26.2 mV for 2/0.3 (comparator mismatch runs, 20 samples). The
 comparator bench now takes three decisions 450 mV from the trip point and
@@ -336,12 +337,24 @@ reports the highest preamplifier output over VDDA before each strobe:
 465 mV at ff_hot and 251 mV at tt for the diode loads, and under 0.3 mV for
 the resistors.
 
-A reading of the resistor-loaded cut found that the reset pump still lifted
+A reading of the resistor-loaded cut found that the reset pump still lifts
 the preamplifier outputs to about 2.7 V at ff_hot for a few nanoseconds,
-which put 2.15 V across the preamplifier pair, beyond its 1.95 V range. A
+which puts 2.15 V across the preamplifier pair, beyond its 1.95 V range. A
 small clamp device (an LVT PMOS from each output to VDDA) only cut the peak
-from 2.98 to 2.71 V in a scratch run with the 4/0.3 pair, because it could
-not conduct fast enough. A 2 x 2 um MIM and a 3 fF wire estimate on each
-output cut the pump to about 0.15 V over VDDA (2.04 V peak at ff_hot in the
-same scratch bench), with half again the current and loads of two thirds
-the value to keep the time constant (commit b498574).
+from 2.98 to 2.71 V in a scratch run with a 4/0.3 latch pair, because it
+could not conduct fast enough. A 2 x 2 um MIM and a 3 fF wire estimate on
+each output, with half again the current and loads of two thirds the value,
+cut the pump to about 0.15 V over VDDA in the scratch bench and met every
+comparator and flash row (commit b498574). The converter then failed: 1.05 dB
+at tt and -11.14 dB at ff_hot, with 9.36 dB under supply ripple (converter
+runs of commit b498574). A 10-period run at tt showed stage one's comparator
+resolving the wrong way with the preamplifier outputs 0.57 V apart, within
+one 0.13 ns time step of the 0.15 ns strobe edge, and the scratch bench
+failed one decision too once its strobe edge was cut from 0.4 to 0.15 ns.
+The same 4-period converter deck with ``reltol`` at 1e-4 and no device
+bypass resolved every decision the right way, so the converter's solver
+settings (default ``reltol`` of 1e-3 with bypass) cannot follow this latch,
+and the tighter settings ran many times slower on the loaded machine. The
+cut of commit 8e5b42c was restored (commit b3dd16a), and the over-range pump
+stays open in ``doc/design_review.rst`` (case R8) until the converter deck
+resolves the latch at a CPU cost the budget allows.

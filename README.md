@@ -24,11 +24,10 @@ after that correction.
 
 ## Results
 
-The figures below come from `signoff sim` runs of the schematics at commit
-f74a189 and later on 2026-12-20 (converter, supply ripple, comparator and
-flash: runs of 8e5b42c; loops, settling, start-up, clock, bias and switches:
-runs of f74a189), which the whole sign-off run repeats. Stage one's drawn layout is signed off on its own in
-`signoff/mdac1.toml`, and its rows name the extraction. The worst value over
+The figures below come from the whole sign-off run of commit 623a1ac in a
+clean clone (`.ci/run`, 2026-12-20), which simulates the schematics, except
+the rows on the extraction. Stage one's drawn layout is signed off on its own
+in `signoff/mdac1.toml`, and its rows name the extraction. The worst value over
 corners (and temperatures, where a row has them) is given. Rows marked open
 are on `signoff/pending` with their reasons.
 
@@ -36,15 +35,15 @@ are on `signoff/pending` with their reasons.
 | --- | --- | --- | --- | --- | --- |
 | sndr_typ, calibrated SNDR | >= 46 dB | 48.59 dB (margin 2.6 dB) | tt | schematic | met |
 | sndr_corners | >= 43 dB | 47.51 dB (margin 4.5 dB; 48.59 at tt, 48.20 at ss_cold) | ff_hot | schematic | met |
-| sndr_ripple, 50 mV at 2.5 MHz on VDDA | >= 44 dB | 45.61 dB (margin 1.6 dB) | tt | schematic | met |
+| sndr_ripple, 50 mV at 2.5 MHz on VDDA | >= 44 dB | 44.55 dB (margin 0.55 dB) | tt | schematic | met |
 | power, every supply and reference | <= 12 mW | 3.59 mW | tt | schematic | met |
-| settle_s1, stage one residue to 0.1% | <= 45 ns | 25.9 ns | ss_cold, 85 C | schematic | met |
-| settle_s1 on the extraction | <= 45 ns | 40.1 ns | tt, 27 C (only point run) | extraction | not judged |
-| gain_s1, stage one closed-loop gain shortfall | 0 to 0.5 % | 0.444 % | ff_hot | extraction | met |
-| pm_s1, stage one loop | >= 60 deg | 84.1 deg | ff_hot, -40 C | schematic | met |
+| settle_s1, stage one residue to 0.1% | <= 45 ns | 25.2 ns | ss_cold, 85 C | schematic | met |
+| settle_s1 / pm_s1 / cm_pm_s1 on the extraction | <= 45 ns / >= 60 / >= 45 deg | 36.2 ns / 85.3 / 75.0 deg | ff_hot, 85 C / ff_hot, -40 C / ss_cold, -40 C | extraction | not judged |
+| gain_s1, stage one closed-loop gain shortfall | 0 to 0.5 % | 0.21 to 0.25 % | tt (nearest the limit) | extraction | met |
+| pm_s1, stage one loop | >= 60 deg | 84.2 deg | ff_hot, -40 C | schematic | met |
 | cm_pm_s1, stage one CMFB loop | >= 45 deg | 74.9 deg | ss_cold, -40 C | schematic | met |
-| pm_loops, stages two, three and six | >= 60 deg | 81.0 deg | ss_cold, -40 C | schematic | met |
-| cm_pm_loops | >= 45 deg | 72.3 deg | ss_cold, -40 C | schematic | met |
+| pm_loops, stages two, three and six | >= 60 deg | 81.7 deg | ff_hot, -40 C | schematic | met |
+| cm_pm_loops | >= 45 deg | 72.1 deg | ss_cold, -40 C | schematic | met |
 | startup, common mode within 10 mV | <= 2000 ns | 1047 ns | ss_cold, -40 C | schematic | met |
 | comp_offset, mean and 3 sigma of 20 samples | +-50 mV | -26.2 mV | ff_hot | schematic | met |
 | rtl_bench, logic testbench failures | 0 | 0 (two listed misses) | Icarus | logic | met |
@@ -52,9 +51,14 @@ are on `signoff/pending` with their reasons.
 | model_agreement, inl, cal_recovery | | not built | | | open |
 | flow_route, flow_antenna, flow_setup, flow_hold | | not built | | | open |
 
+The settle_s1, pm_s1 and cm_pm_s1 figures on the extraction come from
+`signoff sim` runs of commit 54ddf8e with a copy of `signoff/scrim_pipe.toml`
+that gives `mdac1` its layout, because the converter, loop and start-up
+benches do not yet run on the extraction (see `signoff/pending`).
+
 The drawn stage one has no DRC error, matches its schematic in LVS (174
-devices, 24 ports) and covers 45,191 um^2 (`signoff run signoff/mdac1.toml`,
-commit 68f58eb).
+devices, 24 ports) and covers 42,623 um^2 (`signoff run signoff/mdac1.toml`,
+commit 623a1ac).
 
 The project's own rows, from the same runs:
 
@@ -84,37 +88,42 @@ stage one's feedback capacitor units drawn as a sampling unit
 ![Stage one settling](doc/settling_s1.png)
 ![Stage one layout](doc/mdac1_layout.png)
 
+The spectrum comes from the tt converter run of commit 623a1ac, the loop
+gain and settling plots from `make plots` runs of commit f74a189 on stage
+one's schematic, and the layout picture from commit 7958920.
+
 ### CPU time
 
-The whole sign-off run of commit 6e0075d in a clean clone (`.ci/run`, which
-runs `make test`) took 3,012 s of wall time on 8 cores and ended `SIGNOFF
+The whole sign-off run of commit 623a1ac in a clean clone (`.ci/run`, which
+runs `make test`) took 2,568 s of wall time on 8 cores and ended `SIGNOFF
 PASS mdac1` and `SIGNOFF OPEN scrim_pipe`. Each run is one ngspice thread.
-The converter's figures are its own `cpu_min`; the block benches' are the
-wall time of each run folder, which is close to the CPU time of one thread.
+The converter's figures are its own `cpu_min`. The block benches' figures
+are the spans of the files in each run folder, which leave out the netlist
+parse before the first file is written, so they are low by up to a minute a
+run.
 
 | Bench | Runs | CPU (min) | Longest run (min) |
 | --- | --- | --- | --- |
-| converter, tt / ss_cold / ff_hot | 3 | 34.4 / 36.5 / 34.3 | 43.2 wall |
-| supply_ripple | 1 | 33.9 | 40.8 wall |
-| startup | 9 | about 87 | 10.7 |
-| loops | 9 | about 52 | 10.4 |
-| mdac1_settle | 9 | about 24 | 3.5 |
-| mdac1_loop | 9 | about 8 | 1.9 |
-| comp (20 mismatch samples at each corner) | 63 | about 10 | 0.2 |
-| flash | 3 | about 6 | 2.1 |
+| converter, tt / ss_cold / ff_hot | 3 | 35.1 / 39.2 / 35.9 | 39.9 |
+| supply_ripple | 1 | 34.8 | 35.5 |
+| startup | 9 | about 79 | 9.8 |
+| loops | 9 | about 24 | 5.3 |
+| mdac1_settle | 9 | about 13 | 2.1 |
+| mdac1_loop | 9 | about 6 | 1.4 |
+| comp (20 mismatch samples at each corner) | 63 | about 6 | 0.1 |
+| flash | 3 | about 8 | 2.9 |
 | clkgen, bias, switch_ron, rtl | 16 | about 3 | 0.8 |
-| `signoff/mdac1.toml` (DRC, LVS, extraction, gain, fault) | | about 5 | 2.1 |
-| whole run | | about 330 | |
+| `signoff/mdac1.toml` (DRC, LVS, extraction, gain, fault) | | about 5 | 1.5 |
+| whole run | | about 290 | |
 
 This is over the budget of 200 CPU-min for a whole run, 20 CPU-min a
 converter corner and 60 CPU-min for the block benches, and the converter
 runs are over the 30-minute limit for one run, so a 2-core machine would not
-finish in CI's 120 minutes. The converter's cap on the time step (2 ns, with
-device bypass) cut its Newton iterations by a quarter, but the capacitor-input
-comparators and the half-circuit CMREF replica added devices. The start-up
-bench pays for the tighter charge tolerance that removes its numerical steps,
-and the loop benches' operating points still need gmin stepping at ss_cold.
-These are open in `signoff/pending`.
+finish in CI's 120 minutes. The loop bench now reads its output common mode
+from the operating point of each AC sweep instead of solving it twice, which
+cut it from about 52 to 24 CPU-min. The start-up bench pays for the tighter
+charge tolerance that removes its numerical steps, and device bypass there
+moved its figures by 4 to 7%. These are open in `signoff/pending`.
 
 ## Using it
 
@@ -209,18 +218,20 @@ while it runs, and `make converter` shows it.
 Stage one's MDAC is drawn by `layout/mdac1.tcl` (`make layout` builds it into
 `build/layout/`) and signed off in `signoff/mdac1.toml`: DRC, LVS, its own
 gain row on the extraction, and a planted layout fault. The converter's
-configuration still simulates stage one's schematic, because the AC operating
-points of the loop benches did not converge on the extraction (see
+configuration still simulates stage one's schematic, because the converter,
+loop and start-up benches have not been run on the extraction (see
 `signoff/pending`). That schematic carries no wire estimates, since the drawn
-cell's LVS allows no ideal capacitors, while the extraction adds about 120 fF
-to each summing node and 130 fF to each output. The back-end stages keep
-their estimates in `mdac_be`.
+cell's LVS allows no ideal capacitors, while the extraction adds about 70 fF
+to each summing node and 75 fF to each output. The back-end stages keep
+their estimates in `mdac_be`. On the extraction, stage one's operating point
+converges with ngspice's sparse solver, where KLU reported a singular
+matrix, so `mdac1_loop` uses the sparse solver.
 
 The comparator and flash benches run at input common modes of VCM - 50 mV,
 VCM and VCM + 50 mV (the comparator) and with a source like stage six's
 output (the flash, on a grid 5 and 15 mV either side of each threshold).
-`make crossed` runs every block bench at the crossed corners in
-`benches/crossed.toml`, outside CI.
+`make crossed` runs each block's shortest bench at the crossed corners in
+`benches/crossed.toml`, outside CI, and `doc/crossed.rst` records that run.
 
 Open items, unmet rows and parts not built yet are listed in
 `signoff/pending`, which CI prints. Design failures and their fixes are in
@@ -238,4 +249,4 @@ Open items, unmet rows and parts not built yet are listed in
 | `tests/` | tcltest files, the logic testbench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `layout/` | Magic Tcl script that draws stage one's MDAC from the PDK's device generators |
 | `signoff/` | sign-off configurations (the converter's and the drawn cell's), the locked limits and the pending list |
-| `doc/` | design review table, design failure notes and the plots, made by `scripts/plots.tcl` and `doc/layout_png.py` |
+| `doc/` | design review table, design failure notes, the crossed-corner run and the plots, made by `scripts/plots.tcl` and `doc/layout_png.py` |
