@@ -26,6 +26,7 @@ set lineY 80.0
 set devGap 1.2
 set groupGap 4.0
 set trackPitch 0.7
+set channelTracks 78
 set capPitch 10.6
 set capRow 9.0
 
@@ -417,7 +418,7 @@ proc capunit {x y w top bottom} {
         drop $net $cx [expr {$mid - 0.8}]
     }
 }
-set capTop [expr {$lineY - 3.5 - 78 * $trackPitch - 3.0}]
+set capTop [expr {$lineY - 3.5 - $channelTracks * $trackPitch - 3.0}]
 set units {
     SUMP BOTAP  SUMN BOTAN  SUMN BOTFN  SUMP BOTFP
     SUMP BOTFP  SUMN BOTFN  SUMN BOTBN  SUMP BOTBP
@@ -531,14 +532,20 @@ foreach s [concat $stubs $drops] {
     }
 }
 
+# one track a net from track i down, skipping a track at each GAP
+proc tracks {nets} {
+    upvar track track i i
+    foreach net $nets {
+        if {$net eq "SHIELD"} {set net SHIELD$i}
+        if {$net ne "GAP"} {dict set track $net [expr {$::chTop - $i * $::trackPitch}]}
+        incr i
+    }
+}
+
 # one track a net, except that nets in the middle share a track where they do not overlap
 set track {}
 set i 0
-foreach net $top {
-    if {$net eq "SHIELD"} {set net SHIELD$i}
-    if {$net ne "GAP"} {dict set track $net [expr {$chTop - $i * $trackPitch}]}
-    incr i
-}
+tracks $top
 set shared {}
 foreach net $middle {
     lassign [dict get $span $net] a b
@@ -552,19 +559,13 @@ foreach net $middle {
     }
     dict set track $net [expr {$chTop - [lindex $shared $slot 0] * $trackPitch}]
 }
-foreach net $sampling {
-    if {$net ne "GAP"} {dict set track $net [expr {$chTop - $i * $trackPitch}]}
-    incr i
-}
+tracks $sampling
 
 # summing nodes on the lowest tracks, to keep their capacitor drops short
-if {$i > 78 - [llength $summing]} {error "channel needs [expr {$i + [llength $summing]}] tracks"}
-set i [expr {78 - [llength $summing]}]
-foreach net $summing {
-    if {$net eq "SHIELD"} {set net SHIELD$i}
-    if {$net ne "GAP"} {dict set track $net [expr {$chTop - $i * $trackPitch}]}
-    incr i
-}
+set lowest [expr {$channelTracks - [llength $summing]}]
+if {$i > $lowest} {error "channel needs [expr {$i + [llength $summing]}] tracks"}
+set i $lowest
+tracks $summing
 dict for {net ends} $span {
     if {![dict exists $track $net]} {error "net $net has no track"}
 }
