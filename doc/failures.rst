@@ -358,3 +358,16 @@ and the tighter settings ran many times slower on the loaded machine. The
 cut of commit 8e5b42c was restored (commit b3dd16a), and the over-range pump
 stays open in ``doc/design_review.rst`` (case R8) until the converter deck
 resolves the latch at a CPU cost the budget allows.
+
+Extracted stage one's operating point was singular under KLU
+-------------------------------------------------------------
+
+With the extraction of stage one in the loop bench, the operating point
+failed: gmin and source stepping failed and the transient operating point
+stopped on a singular matrix (``mdac1_loop`` at tt through a copy of the
+configuration with ``mdac1``'s layout, before commit 8e5b42c). Without the
+extracted capacitors it converged, and no single quarter of them broke it,
+so no element was at fault. With ngspice's default sparse solver it
+converged and gave 86.8 deg of phase margin, so ``mdac1_loop`` uses the
+sparse solver (commit 8e5b42c). The loops bench still uses KLU, because it
+simulates the schematic.
