@@ -359,6 +359,38 @@ cut of commit 8e5b42c was restored (commit b3dd16a), and the over-range pump
 stays open in ``doc/design_review.rst`` (case R8) until the converter deck
 resolves the latch at a CPU cost the budget allows.
 
+Converter still twice its CPU budget a period
+---------------------------------------------
+
+The converter costs about 19 s of CPU a period against the 9 s that its
+budget of 20 CPU-min a run allows. Earlier attempts kept the analog
+truncation tolerance against XSPICE and moved to KLU, capped the step at
+2 ns with device bypass, and cut the comparator from 90 to 44 transistors
+(entries above). A five-period run at tt with ``rusage all`` (profiling run
+of commit 74017e3) then showed where the rest goes:
+
+* 173 accepted and 41 rejected time points a period, 1,345 Newton iterations
+  a period (6.3 a point), and 73% of the transient time in device loading at
+  10.8 ms an iteration. The deck holds 2,184 MOS devices, and the kit's
+  models set ``rbodymod=1``, which gives each of them its own body network.
+* Three quarters of the points lie in the 6 ns after each clock edge, where
+  the clock generator, six or thirteen comparators and every stage's switches
+  change state. Between edges the 2 ns step cap sets the points.
+* ``itl4=40`` left every count unchanged, so the rejected points fail the
+  truncation test, not convergence. With the logic and its bridges replaced
+  by fixed sources the run took 6,423 transient iterations against 6,728,
+  so co-simulation costs about 5%.
+* Parsing and the operating point cost about 33 s each a run. The operating
+  point goes through true gmin stepping (1,800 iterations), and skipping the
+  first Newton attempt saved 7 s.
+* Stage one's extraction in place of its schematic cost the same per period
+  (five-period run with ``mdac1``'s layout).
+
+So the budget needs about half the Newton iterations at the clock edges, or
+half the switching devices, and no solver setting found here gives that
+without loosening the tolerances that the latch decisions already need.
+``cpu_converter`` stays open in ``signoff/pending``.
+
 Extracted stage one's operating point was singular under KLU
 -------------------------------------------------------------
 
