@@ -10,8 +10,10 @@ RCK ckin clk 50
 XG clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vdda 0 clkgen
 
 * loads
-* Each phase drives about 2 pF of switch gates in the converter. MIM stands in
-* for it here (30 x 30 um plus 10 x 10 um).
+* The converter puts 16 to 216 fF on each phase (benches/phase_load.inc). The
+* bench loads every phase with about 2 pF of MIM (30 x 30 um plus 10 x 10 um),
+* ten times the largest, so the edge row bounds the drivers with room for
+* wiring.
 XL1a ph1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XL1b ph1 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XL2a ph1b 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

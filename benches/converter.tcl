@@ -24,8 +24,10 @@ set print_step 0.5e-9
 # The default cap is the print step, which put a time point every 0.5 ns
 # between clock edges and cost a third of the run's Newton iterations. The
 # truncation error control still sets the step while a residue settles.
-# Device bypass skips MOS evaluations whose terminal voltages have not moved
-# by more than the tolerances, which saves about a tenth of the load time.
+# Device bypass stays off. It reuses a device's last evaluation while its
+# terminal voltages move less than the tolerances, and the charge it drops on
+# the floating summing nodes moved stage one's residue by up to 1.2 mV with
+# supply ripple, ten times the error without it.
 set max_step 2e-9
 set samples 64
 set cycles 7
@@ -139,7 +141,7 @@ XDUT vinp vinn vrefp vrefn vcm iref clk
 + f1 f2 f3 f4 f5 f6 f7 vdda vssa scrim_pipe
 
 .save [join $saves]
-.option klu bypass=1
+.option klu
 .tran $print_step $tstop 0 $max_step
 .control
 run

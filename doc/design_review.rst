@@ -7,7 +7,7 @@ netlist and its plan changes read once more (cases 10 to 21), and the changed
 comparator, flash strobe and simulation settings were given to a fresh reader
 with the specification and the plan, who worked cases through them by hand
 (cases R1 to R4). The comparator was read again after its preamplifier's
-loads became resistors (cases R8 to R14). Cases P1 to P5 were found by the
+loads became resistors (cases R8 to R14). Cases P1 to P7 were found by the
 project's own benches and runs. Each table keeps every case that held, what
 was done about it and the test or run that covers it. A case marked *open*
 is on ``signoff/pending``.
@@ -132,9 +132,8 @@ Found by the project's benches
      - moderate
      - ``startup`` also prints the worst final output common mode error from
        VCM and the worst OTA bias current error, each held by a project row.
-     - ``startup`` rows ``startup_cm`` and ``startup_bias``. The bias row
-       holds everywhere. ``startup_cm`` and the locked ``startup`` row are
-       open at four of nine points (see ``doc/failures.rst``).
+     - ``startup`` rows ``startup_cm`` and ``startup_bias`` at every corner
+       and temperature.
    * - P4
      - A stage's forced code and calibration input changing on the clock edge
        that ends its sampling race the top-plate switch.
@@ -158,6 +157,31 @@ Found by the project's benches
        preamplifier output above VDDA before each strobe.
      - ``comp`` row ``comp_preamp_over`` at every corner (465 mV over VDDA
        at ff_hot before the fix, see R9); ``sndr_corners``.
+   * - P6
+     - The converter deck's device bypass reuses a device's last charges
+       while its voltages move less than the tolerances, and what it drops
+       lands on the floating summing nodes. Stage one's residue scattered by
+       0.79 mV rms under supply ripple against 0.08 mV without bypass, and
+       the extracted converter gave 42.48 dB under ripple.
+     - serious
+     - Bypass is off in the converter. It also resolved the withdrawn
+       comparator cut's decisions (R8) the right way. The run costs about
+       half as much again.
+     - ``sndr_ripple``; ``doc/failures.rst``.
+   * - P7
+     - The comparator and flash benches took their phases from ideal pulses
+       with 0.4 and 1 ns edges, while the clock generator's edges are 40 to
+       65 ps under the converter's phase loads (16 to 216 fF a net). The
+       converter deck itself resolves those edges as 0.14 to 0.16 ns,
+       because its time step is set for the residues.
+     - moderate
+     - Both benches take the clock generator's tt timing and 60 ps edges
+       through 20 ohm into the converter's phase loads. The converter's
+       coarse edges stay, because resolving them would multiply its cost;
+       the comparator's behaviour at the real edge is judged by its bench.
+       ``clk_edge`` keeps its 2 pF load, which is ten times the largest
+       phase load and bounds the edge from above.
+     - ``comp`` and ``flash`` benches (``strobe_edge_ns``).
 
 Changes to the plan
 -------------------

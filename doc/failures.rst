@@ -162,7 +162,8 @@ when no largest step is given, so ``.tran 0.5n`` put a point every 0.5 ns
 between clock edges, where nothing moves. A 2 ns cap gave 3,312 iterations,
 a 5 ns cap 3,221, and device bypass 3,243 at the 2 ns cap with less time in
 each load. The gear method took 5,339 and looser ``abstol`` and ``vntol``
-3,225. The deck now caps the step at 2 ns with bypass on. The rest is
+3,225. The deck now caps the step at 2 ns. Bypass was later taken off
+(see below). The rest is
 switching at the clock edges, which a smaller number of devices switching
 separately would cut further.
 
@@ -365,7 +366,7 @@ Converter still twice its CPU budget a period
 The converter costs about 19 s of CPU a period against the 9 s that its
 budget of 20 CPU-min a run allows. Earlier attempts kept the analog
 truncation tolerance against XSPICE and moved to KLU, capped the step at
-2 ns with device bypass, and cut the comparator from 90 to 44 transistors
+2 ns, and cut the comparator from 90 to 44 transistors
 (entries above). A five-period run at tt with ``rusage all`` (profiling run
 of commit 74017e3) then showed where the rest goes:
 
@@ -390,6 +391,60 @@ So the budget needs about half the Newton iterations at the clock edges, or
 half the switching devices, and no solver setting found here gives that
 without loosening the tolerances that the latch decisions already need.
 ``cpu_converter`` stays open in ``signoff/pending``.
+
+Device bypass moved the converter's residues
+--------------------------------------------
+
+On stage one's extraction the supply-ripple run gave 42.48 dB against 44.55 dB
+on the schematic, while the other corners gained (converter runs of commit
+74017e3 with ``mdac1``'s layout). Its errors did not follow the ripple's phase,
+and stage one alone gave the same residue to within 0.05 mV at 1.75 and
+1.85 V. An 11-period copy of ``mdac1_settle`` at tt with the ripple on VDDA
+(scratch runs) showed the cause. With ``reltol`` at 1e-4 the ripple moved
+the residue by at most 0.08 mV. With the converter's settings (``reltol`` at
+1e-3, device bypass, a 2 ns step cap) the residue scattered by 0.79 mV rms
+and up to 1.26 mV. Without bypass the scatter fell to 0.08 mV rms, where
+``reltol`` at 3e-4 with bypass gave 0.10 mV and a charge tolerance of
+1e-16 C with bypass 0.25 mV. Bypass holds a device's last charges while its
+voltages move less than the tolerances, and what it drops lands on the
+floating summing nodes. The converter now runs without bypass, at about 1.5
+times the CPU of a period (five-period runs at tt on a loaded machine).
+
+Bypass also explains most of the withdrawn comparator cut's failure above.
+Its 4-period converter deck at ``reltol`` 1e-3 without bypass resolved the
+decisions at 152, 252 and 352 ns the right way, as ``reltol`` at 1e-4 did,
+where the deck with bypass got every one of them wrong (scratch runs of the
+cut of commit b498574). The cut stays withdrawn, because the comparator
+bench, which runs at ``reltol`` 1e-5 without bypass, also failed one
+decision once its strobe edge was 0.15 ns.
+
+Comparator benches on the clock generator cost 76 CPU-min
+----------------------------------------------------------
+
+The comparator and flash benches took their phases from ideal pulses with
+0.4 ns and 1 ns edges. Driven instead from ``clkgen`` with the converter's
+phase loads, both met every row, but the clock generator's delay chain took
+about 500 time points a period at the benches' ``reltol`` of 1e-4. A
+nominal comparator run went from 5 s to 195 s of CPU, and the two benches
+from about 10 to 76 CPU-min a sign-off run (comp and flash runs at tt,
+ss_cold and ff_hot on the clock generator). ``trtol`` at 70 to save time
+hid the strobe edge (0.22 ns) and spread the trip point by 7.5 mV over the
+common modes. The benches now take the phases from sources with the clock
+generator's own timing and 60 ps edges at tt through 20 ohm, about its
+output stage's on-resistance (``benches/clock_phases.inc``), into the
+phase loads that the converter puts on each net (``benches/phase_load.inc``,
+integrated from the charge of each edge in a converter run). The comparator
+bench then took 243 CPU-s for its 63 runs and the flash 214 CPU-s at tt.
+
+Moving to the real edge showed three more things. The last overdrive
+decision was read after the end of the run and the failed ``meas`` kept an
+old value, so both benches now fail when a read falls after the end. The
+strobe's own edge lifts the preamplifier outputs by 20 to 26 mV over VDDA
+by its midpoint, so ``comp_preamp_over`` ends its nanosecond where the
+strobe starts, at 10% of the supply. And the converter deck resolves the
+clock generator's 40 to 65 ps edges as 0.14 to 0.16 ns, because its time
+step is set for the residues, so its comparators see a slower strobe than
+the benches and the silicon (case P7 in ``doc/design_review.rst``).
 
 Extracted stage one's operating point was singular under KLU
 -------------------------------------------------------------
