@@ -20,3 +20,18 @@ LCMC cmc_dc CMC 1e12
 ECMC cmc_dc 0 vol='v(CMREF)+(v(OUTP)+v(OUTN))/2-v(VCM)'
 LCMC cmc_dc CMC 1e12
 .ends
+
+* Operating point hints by corner
+* At ss_cold the OTA tails sit near 1.23 V and the bias block's PB near 0.85 V, 0.2 to
+* 0.3 V from the typical hints in ota and bias, which sent every operating point into
+* gmin stepping. The supply names the corner (1.7 V is ss_cold), and the typical
+* values also serve ff_hot. A hint only moves Newton's starting point.
+.param hint_ss={vdd < 1.75}
+.param hint_tail={hint_ss ? 1.23 : 1.05}
+.param hint_fold={hint_ss ? 0.26 : 0.29}
+.param hint_cmref={hint_ss ? 0.77 : 0.73}
+.param hint_top={vdd - 0.25}
+.param hint_bias_pb={hint_ss ? 0.85 : 1.13}
+.param hint_bias_tail={hint_ss ? 1.28 : 1.13}
+.param hint_bias_nb={hint_ss ? 0.75 : 0.71}
+.param hint_bias_na={hint_ss ? 0.78 : 0.72}

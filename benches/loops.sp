@@ -1,6 +1,8 @@
 loop gains of stages two, three and six and of the VCMI buffer
 
-.option klu keepopinfo
+* Solve with the default sparse solver, because KLU called the extracted
+* stage two's matrix singular and every stepping method failed after it.
+.option sparse keepopinfo
 .include $ROOT/benches/references.inc
 .include $ROOT/benches/loop_harness.inc
 
@@ -236,6 +238,37 @@ IVO 0 vcmivb dc 0 ac 0
 + v(xdut6a.sump)=0.45 v(xdut6a.sumn)=0.45 v(xdut6a.cmc)=0.72 v(out6ap)=0.9 v(out6an)=0.9
 + v(xdut6b.sump)=0.45 v(xdut6b.sumn)=0.45 v(xdut6b.cmc)=0.72 v(out6bp)=0.9 v(out6bn)=0.9
 
+* hint each OTA and bias copy at its corner's operating point
+.nodeset
++ v(xdut2a.xota_tail)={hint_tail} v(xdut2a.xota_rtail)={hint_tail} v(xdut2a.cmref)={hint_cmref} v(xdut2a.xota_rtop)={hint_top}
++ v(xdut2a.xota_rfold)={hint_fold} v(xdut2a.xota_foldn)={hint_fold} v(xdut2a.xota_foldp)={hint_fold}
++ v(xdut2b.xota_tail)={hint_tail} v(xdut2b.xota_rtail)={hint_tail} v(xdut2b.cmref)={hint_cmref} v(xdut2b.xota_rtop)={hint_top}
++ v(xdut2b.xota_rfold)={hint_fold} v(xdut2b.xota_foldn)={hint_fold} v(xdut2b.xota_foldp)={hint_fold}
++ v(xnext2a.xota.tail)={hint_tail} v(xnext2a.xota.rtail)={hint_tail} v(xnext2a.cmref)={hint_cmref} v(xnext2a.xota.rtop)={hint_top}
++ v(xnext2a.xota.rfold)={hint_fold} v(xnext2a.xota.foldn)={hint_fold} v(xnext2a.xota.foldp)={hint_fold}
++ v(xnext2b.xota.tail)={hint_tail} v(xnext2b.xota.rtail)={hint_tail} v(xnext2b.cmref)={hint_cmref} v(xnext2b.xota.rtop)={hint_top}
++ v(xnext2b.xota.rfold)={hint_fold} v(xnext2b.xota.foldn)={hint_fold} v(xnext2b.xota.foldp)={hint_fold}
++ v(xdut3a.xota.tail)={hint_tail} v(xdut3a.xota.rtail)={hint_tail} v(xdut3a.cmref)={hint_cmref} v(xdut3a.xota.rtop)={hint_top}
++ v(xdut3a.xota.rfold)={hint_fold} v(xdut3a.xota.foldn)={hint_fold} v(xdut3a.xota.foldp)={hint_fold}
++ v(xdut3b.xota.tail)={hint_tail} v(xdut3b.xota.rtail)={hint_tail} v(xdut3b.cmref)={hint_cmref} v(xdut3b.xota.rtop)={hint_top}
++ v(xdut3b.xota.rfold)={hint_fold} v(xdut3b.xota.foldn)={hint_fold} v(xdut3b.xota.foldp)={hint_fold}
++ v(xnext3a.xota.tail)={hint_tail} v(xnext3a.xota.rtail)={hint_tail} v(xnext3a.cmref)={hint_cmref} v(xnext3a.xota.rtop)={hint_top}
++ v(xnext3a.xota.rfold)={hint_fold} v(xnext3a.xota.foldn)={hint_fold} v(xnext3a.xota.foldp)={hint_fold}
++ v(xnext3b.xota.tail)={hint_tail} v(xnext3b.xota.rtail)={hint_tail} v(xnext3b.cmref)={hint_cmref} v(xnext3b.xota.rtop)={hint_top}
++ v(xnext3b.xota.rfold)={hint_fold} v(xnext3b.xota.foldn)={hint_fold} v(xnext3b.xota.foldp)={hint_fold}
++ v(xdut6a.xota.tail)={hint_tail} v(xdut6a.xota.rtail)={hint_tail} v(xdut6a.cmref)={hint_cmref} v(xdut6a.xota.rtop)={hint_top}
++ v(xdut6a.xota.rfold)={hint_fold} v(xdut6a.xota.foldn)={hint_fold} v(xdut6a.xota.foldp)={hint_fold}
++ v(xdut6b.xota.tail)={hint_tail} v(xdut6b.xota.rtail)={hint_tail} v(xdut6b.cmref)={hint_cmref} v(xdut6b.xota.rtop)={hint_top}
++ v(xdut6b.xota.rfold)={hint_fold} v(xdut6b.xota.foldn)={hint_fold} v(xdut6b.xota.foldp)={hint_fold}
++ v(xref2a.xbias.pb)={hint_bias_pb} v(xref2a.xbias.tail)={hint_bias_tail} v(xref2a.xbias.nb)={hint_bias_nb} v(xref2a.xbias.na)={hint_bias_na}
++ v(xref2b.xbias.pb)={hint_bias_pb} v(xref2b.xbias.tail)={hint_bias_tail} v(xref2b.xbias.nb)={hint_bias_nb} v(xref2b.xbias.na)={hint_bias_na}
++ v(xref3a.xbias.pb)={hint_bias_pb} v(xref3a.xbias.tail)={hint_bias_tail} v(xref3a.xbias.nb)={hint_bias_nb} v(xref3a.xbias.na)={hint_bias_na}
++ v(xref3b.xbias.pb)={hint_bias_pb} v(xref3b.xbias.tail)={hint_bias_tail} v(xref3b.xbias.nb)={hint_bias_nb} v(xref3b.xbias.na)={hint_bias_na}
++ v(xref6a.xbias.pb)={hint_bias_pb} v(xref6a.xbias.tail)={hint_bias_tail} v(xref6a.xbias.nb)={hint_bias_nb} v(xref6a.xbias.na)={hint_bias_na}
++ v(xref6b.xbias.pb)={hint_bias_pb} v(xref6b.xbias.tail)={hint_bias_tail} v(xref6b.xbias.nb)={hint_bias_nb} v(xref6b.xbias.na)={hint_bias_na}
++ v(xrefva.xbias.pb)={hint_bias_pb} v(xrefva.xbias.tail)={hint_bias_tail} v(xrefva.xbias.nb)={hint_bias_nb} v(xrefva.xbias.na)={hint_bias_na}
++ v(xrefvb.xbias.pb)={hint_bias_pb} v(xrefvb.xbias.tail)={hint_bias_tail} v(xrefvb.xbias.nb)={hint_bias_nb} v(xrefvb.xbias.na)={hint_bias_na}
+
 .control
 let pm_min = 180
 let cm_min = 180
@@ -351,11 +384,18 @@ foreach level 0 0.62
   end
 end
 
-echo "pm_min_deg = $&pm_min"
-echo "cm_pm_min_deg = $&cm_min"
-echo "gain_min_db = $&gain_min"
+* Print no margins from a false operating point. When every stepping method
+* fails, ngspice falls back on a transient operating point, which left the
+* output common modes 250 to 290 mV from VCM.
 echo "cm_offset_mv = $&offset_max"
-echo "vcmi_pm_deg = $vcmi_margin"
-echo "vcmi_ugf_mhz = $vcmi_crossover"
+if offset_max > 50
+  echo "operating point rejected: output common mode $&offset_max mV from VCM"
+else
+  echo "pm_min_deg = $&pm_min"
+  echo "cm_pm_min_deg = $&cm_min"
+  echo "gain_min_db = $&gain_min"
+  echo "vcmi_pm_deg = $vcmi_margin"
+  echo "vcmi_ugf_mhz = $vcmi_crossover"
+end
 .endc
 .end

@@ -1,9 +1,8 @@
 mdac1 loop gain in the amplify phase
 
-* solve with the default sparse solver
-* KLU reported a singular matrix at the operating point of the extracted
-* stage, and gmin and source stepping failed after it.
-.option sparse
+* Solve with the default sparse solver, because KLU called the extracted
+* stage's matrix singular and every stepping method failed after it.
+.option sparse keepopinfo
 .include $ROOT/benches/references.inc
 .include $ROOT/benches/loop_harness.inc
 
@@ -68,6 +67,19 @@ RIBb4 ibb4 vdda 10k
 RIBb5 ibb5 vdda 10k
 RIBb6 ibb6 vdda 10k
 
+* hint each OTA and bias copy at its corner's operating point
+.nodeset
++ v(xduta.xota_tail)={hint_tail} v(xduta.xota_rtail)={hint_tail} v(xduta.cmref)={hint_cmref} v(xduta.xota_rtop)={hint_top}
++ v(xduta.xota_rfold)={hint_fold} v(xduta.xota_foldn)={hint_fold} v(xduta.xota_foldp)={hint_fold}
++ v(xnexta.xota_tail)={hint_tail} v(xnexta.xota_rtail)={hint_tail} v(xnexta.cmref)={hint_cmref} v(xnexta.xota_rtop)={hint_top}
++ v(xnexta.xota_rfold)={hint_fold} v(xnexta.xota_foldn)={hint_fold} v(xnexta.xota_foldp)={hint_fold}
++ v(xdutb.xota_tail)={hint_tail} v(xdutb.xota_rtail)={hint_tail} v(xdutb.cmref)={hint_cmref} v(xdutb.xota_rtop)={hint_top}
++ v(xdutb.xota_rfold)={hint_fold} v(xdutb.xota_foldn)={hint_fold} v(xdutb.xota_foldp)={hint_fold}
++ v(xnextb.xota_tail)={hint_tail} v(xnextb.xota_rtail)={hint_tail} v(xnextb.cmref)={hint_cmref} v(xnextb.xota_rtop)={hint_top}
++ v(xnextb.xota_rfold)={hint_fold} v(xnextb.xota_foldn)={hint_fold} v(xnextb.xota_foldp)={hint_fold}
++ v(xrefa.xbias.pb)={hint_bias_pb} v(xrefa.xbias.tail)={hint_bias_tail} v(xrefa.xbias.nb)={hint_bias_nb} v(xrefa.xbias.na)={hint_bias_na}
++ v(xrefb.xbias.pb)={hint_bias_pb} v(xrefb.xbias.tail)={hint_bias_tail} v(xrefb.xbias.nb)={hint_bias_nb} v(xrefb.xbias.na)={hint_bias_na}
+
 .nodeset v(xduta.sump)=0.45 v(xduta.sumn)=0.45 v(xduta.cmc)=0.72 v(outap)=0.9 v(outan)=0.9
 + v(xnexta.cmc)=0.72 v(nextap)=0.9 v(nextan)=0.9 v(vcmia)=0.45
 + v(xdutb.sump)=0.45 v(xdutb.sumn)=0.45 v(xdutb.cmc)=0.72 v(outbp)=0.9 v(outbn)=0.9
@@ -89,9 +101,6 @@ set cmref_max = 0
 * The stage is symmetric, so the output swing is checked at its positive end only.
 foreach level 0 0.62
   alter VTARGET dc = $level
-  op
-  let cm_offset = 1e3 * abs((v(outbp) + v(outbn)) / 2 - v(vcmb))
-  set offset_1 = $&cm_offset
 
   * differential loop
   alter @IXP[acmag] = 0.5
@@ -100,6 +109,15 @@ foreach level 0 0.62
   alter @IOP[acmag] = 0.5
   alter @ION[acmag] = -0.5
   ac dec 10 1k 10g
+
+  * Read the output common mode from the operating point that keepopinfo keeps
+  * ahead of the sweep, rather than solving it once more with op.
+  set sweep = $curplot
+  setplot previous
+  let cm_offset = 1e3 * abs((v(outbp) + v(outbn)) / 2 - v(vcmb))
+  set offset_1 = $&cm_offset
+  setplot $sweep
+
   let z11 = v(xduta.sump) - v(xduta.sumn)
   let z21 = v(outap) - v(outan)
   let z12 = v(xdutb.sump) - v(xdutb.sumn)
@@ -162,11 +180,17 @@ foreach level 0 0.62
   end
 end
 
-echo "pm_deg = $pm_min"
-echo "cm_pm_deg = $cm_min"
-echo "gain_db = $gain_min"
-let ugf = $fc_min / 1e6
-echo "ugf_mhz = $&ugf"
+* Print no margins from a false operating point, such as the transient operating
+* point that ngspice falls back on when every stepping method fails.
 echo "cm_offset_mv = $cmref_max"
+if $cmref_max > 50
+  echo "operating point rejected: output common mode $cmref_max mV from VCM"
+else
+  echo "pm_deg = $pm_min"
+  echo "cm_pm_deg = $cm_min"
+  echo "gain_db = $gain_min"
+  let ugf = $fc_min / 1e6
+  echo "ugf_mhz = $&ugf"
+end
 .endc
 .end
