@@ -47,10 +47,10 @@ XS3 s2p s2n t6 t10 vrefp vrefn vcm vcmi
 XS4 s3p s3n t6 t10 vrefp vrefn vcm vcmi
 + ph2 ph2b ph2e ph2eb ph1 ph1b s4p s4n c4h c4l s4_ib vdda vssa stage_be wload=1
 
-* Tighten the charge tolerance from its 10 fC default, because the CMFB sense
-* capacitors hold tens of fC and a looser step left random 5 to 16 mV common-mode
-* steps at switch edges.
-.option klu chgtol=1e-15
+* Tighten the charge tolerance from its 10 fC default to 3 fC, because the CMFB
+* sense capacitors hold tens of fC and a looser step left random 5 to 16 mV
+* common-mode steps at switch edges. 1 fC gave the same figures for a third more CPU.
+.option klu chgtol=3e-15
 .save v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) i(vib1) i(vib2) i(vib3) i(vib4) v.xref.viref#branch v(period)
 .tran {step} {record}
 .control
