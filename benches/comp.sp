@@ -1,14 +1,20 @@
 comparator offset, common-mode shift and delay at the +Vref/4 threshold
 
+.include $ROOT/benches/phase_load.inc
+
 .param supply={vdd}
-.param period=100n phase_edge=0.4n
+.param period=100n
 .param window=10n
 .param xstart=0.15
 
 * tighten the tolerance
 * The default reltol of 1e-3 is as large as a 1 mV imbalance in the latch
-* currents, and the decisions near the trip point then scatter.
-.option reltol=1e-4
+* currents, and the decisions near the trip point then scatter. trtol at 20
+* keeps the strobe's 45 ps edge resolved and saves a third of the run time.
+* Against the default trtol it moved the trip points by under 0.2 mV and the
+* delay by under 3%. At 70 the edge came out at 0.22 ns and the trip point
+* spread by 7.5 mV over the common modes.
+.option reltol=1e-4 trtol=20
 
 * supplies and references
 VDD vdd_s 0 {supply}
@@ -25,154 +31,189 @@ RCM vcm_s vcm 20
 * ladder
 XL refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 
-* strobe at 10 MHz, rising half a period in
-VCK clk_s 0 PULSE(0 {supply} {period/2} {phase_edge} {phase_edge} {period/2-phase_edge} {period})
+* clock generator on the 10 MHz clock
+* It has its own supply, so the power figure is the comparator's alone. The
+* clock rises at the start of each period, and the strobe (PH1EB) rises about
+* 2 ns after the clock falls half a period in.
+VCG vcg_s 0 {supply}
+RCG vcg_s vddc 0.5
+VCK clk_s 0 PULSE(0 {supply} 0 1n 1n {period/2-1n} {period})
 RCK clk_s clk 50
+XG clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vddc 0 clkgen
 
-* track and hold phases, as a stage's PHS and PHA
-* The strobe stands for PHSEB, so its edges are the clock generator's. TRK
-* falls 0.42 ns after it and HLD rises after a 1.4 ns gap. The gates are
-* released with HLD, as in the stages.
-VTK trk_s 0 PULSE({supply} 0 {period/2+0.42n} {phase_edge} {phase_edge} {period/2-0.42n-2*phase_edge} {period})
-RTK trk_s trk 50
-VTKB trkb_s 0 PULSE(0 {supply} {period/2+0.42n} {phase_edge} {phase_edge} {period/2-0.42n-2*phase_edge} {period})
-RTKB trkb_s trkb 50
-VHD hld_s 0 PULSE(0 {supply} {period/2+0.42n+phase_edge+1.4n} {phase_edge} {phase_edge} {period/2-3.6n} {period})
-RHD hld_s hld 50
-VHDB hldb_s 0 PULSE({supply} 0 {period/2+0.42n+phase_edge+1.4n} {phase_edge} {phase_edge} {period/2-3.6n} {period})
-RHDB hldb_s hldb 50
+* the converter's other loads on the phases
+XPL ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vddc 0 phase_load_comp
 
 * search the trip point
-* Decision k is taken at the clock rise (k + 0.5) periods in. While the clock
-* is high after it, a window moves the differential input x by size(k) toward
-* the trip point, so each run of decisions is a binary search with a last
-* step of 0.5 mV. Decision 0 is discarded because the gates start from the
-* operating point. Decisions 1 to 7 search from 150 mV at VCM - 50 mV
-* (range 63.5 mV), 8 to 12 at VCM + 50 mV (15.5 mV) and 13 to 18 at VCM
-* (31.5 mV). Decisions 19 to 21 step the input to 50 mV below, 5 mV above
-* and 5 mV below the last trip point for the delay. Decisions 22 and 23 sit
-* 450 mV above the trip point and 24 sits 450 mV below it, where one side
-* of the preamplifier carries no current.
+* Decision k is taken at the strobe just after (k + 0.5) periods. While the
+* strobe is high after it, a window moves the differential input by size(k)
+* toward the trip point, so each run of decisions is a binary search with a
+* last step of 0.5 mV. Decision 0 is discarded because the gates start from
+* the operating point. Decisions 1 to 7 search x from 150 mV at VCM (range
+* 63.5 mV). Decisions 8 to 12 search y from that trip point at VCM - 50 mV
+* and 13 to 17 go on at VCM + 50 mV (15.5 mV each). Decisions 18 to 20 step
+* the input to 50 mV below, 5 mV above and 5 mV below the trip point at VCM
+* for the delay. Decisions 21 and 22 sit 450 mV above it and 23 sits 450 mV
+* below it, where one side of the preamplifier carries no current.
 VWIN win 0 PULSE(0 1 {period/2+20n} 1n 1n {window-1n} {period})
-BSIZE size 0 V = (floor(time/{period} - 0.5) < 1) ? 0 :
-+ (floor(time/{period} - 0.5) < 8) ? 0.032*pow(0.5, floor(time/{period} - 0.5) - 1) :
+BSIZEX sizex 0 V = (floor(time/{period} - 0.5) < 1) ? 0 :
++ (floor(time/{period} - 0.5) < 8) ? 0.032*pow(0.5, floor(time/{period} - 0.5) - 1) : 0
+BSIZEY sizey 0 V = (floor(time/{period} - 0.5) < 8) ? 0 :
 + (floor(time/{period} - 0.5) < 13) ? 0.008*pow(0.5, floor(time/{period} - 0.5) - 8) :
-+ (floor(time/{period} - 0.5) < 19) ? 0.016*pow(0.5, floor(time/{period} - 0.5) - 13) : 0
-BSTEP 0 x I = 1n*v(size)*v(win)*(v(outp) > 0.5*v(vdda) ? -1 : 1)/{window}
++ (floor(time/{period} - 0.5) < 18) ? 0.008*pow(0.5, floor(time/{period} - 0.5) - 13) : 0
+BSTEPX 0 x I = 1n*v(sizex)*v(win)*(v(outp) > 0.5*v(vdda) ? -1 : 1)/{window}
 CX x 0 1n
 RX x 0 1e12
+BSTEPY 0 y I = 1n*v(sizey)*v(win)*(v(outp) > 0.5*v(vdda) ? -1 : 1)/{window}
+CY y 0 1n
+RY y 0 1e12
 
-* input common mode and the delay steps
-VCMI cm 0 PWL(0 0.85 {7.5*period+20n} 0.85 {7.5*period+21n} 0.95
-+ {12.5*period+20n} 0.95 {12.5*period+21n} 0.9)
-VSTEP step 0 PWL(0 0 {18.5*period+20n} 0 {18.5*period+21n} -0.05
-+ {19.5*period+20n} -0.05 {19.5*period+21n} 0.005
-+ {20.5*period+20n} 0.005 {20.5*period+21n} -0.005
-+ {21.5*period+20n} -0.005 {21.5*period+21n} 0.45
-+ {23.5*period+20n} 0.45 {23.5*period+21n} -0.45)
+* input common mode, side search and the delay steps
+VCMI cm 0 PWL(0 0.9 {7.5*period+20n} 0.9 {7.5*period+21n} 0.85
++ {12.5*period+20n} 0.85 {12.5*period+21n} 0.95
++ {17.5*period+20n} 0.95 {17.5*period+21n} 0.9)
+VSIDE side 0 PWL(0 0 {7.5*period+20n} 0 {7.5*period+21n} 1
++ {17.5*period+20n} 1 {17.5*period+21n} 0)
+VSTEP step 0 PWL(0 0 {17.5*period+20n} 0 {17.5*period+21n} -0.05
++ {18.5*period+20n} -0.05 {18.5*period+21n} 0.005
++ {19.5*period+20n} 0.005 {19.5*period+21n} -0.005
++ {20.5*period+20n} -0.005 {20.5*period+21n} 0.45
++ {22.5*period+20n} 0.45 {22.5*period+21n} -0.45)
 
 * differential input through 50 ohm a side
-BIP ip 0 V = v(cm) + 0.5*({xstart} + v(x) + v(step))
+BIP ip 0 V = v(cm) + 0.5*({xstart} + v(x) + v(side)*v(y) + v(step))
 RIP ip inp 50
-BIN in 0 V = v(cm) - 0.5*({xstart} + v(x) + v(step))
+BIN in 0 V = v(cm) - 0.5*({xstart} + v(x) + v(side)*v(y) + v(step))
 RIN in inn 50
 
-* comparator at (T10, T6)
-XDUT inp inn t10 t6 vcm clk trk trkb hld hldb hld outp outn rdy vdda 0 comp
+* comparator at (T10, T6), wired as in stage one
+XDUT inp inn t10 t6 vcm ph1eb ph1 ph1b ph2 ph2b ph2 outp outn rdy vdda 0 comp
 
 * stage logic load
 XLP outp 0 0 vddl vddl outp_b sky130_fd_sc_hd__inv_1
 XLN outn 0 0 vddl vddl outn_b sky130_fd_sc_hd__inv_1
 XLR rdy 0 0 vddl vddl rdy_b sky130_fd_sc_hd__inv_1
 
+* mismatch sample flag
+* The kit's mismatch switch is 1 in a mismatch sample and 0 in the nominal
+* run. A sample stops after the search at VCM, which is all that its row
+* reads, because the clock generator costs about 5 CPU seconds a period.
+VMM mm 0 {MC_MM_SWITCH}
+
 .control
-save v(outp) v(outn) v(rdy) v(t10) v(t6) v(x) i(vdd) v(vdda) v(xdut.pa) v(xdut.pb)
+save v(outp) v(outn) v(rdy) v(t10) v(t6) v(x) v(y) i(vdd) v(vdda) v(xdut.pa) v(xdut.pb) v(ph1eb)
 let vmid = 0.5*@vdd[dc]
 let vhigh = 0.9*@vdd[dc]
+let strobe_low = 0.1*@vcg[dc]
+let strobe_high = 0.9*@vcg[dc]
 let period = 100n
-let stop = 24.5*period + 10n
-echo "search run: 25 decisions at 10 MHz"
+let sample = @vmm[dc]
+let tmid = 7.5*period + 35n
+if sample gt 0.5
+  let stop = tmid + 5n
+  echo "mismatch sample: 8 decisions at 10 MHz"
+else
+  let stop = 23.5*period + 15n
+  echo "search run: 24 decisions at 10 MHz"
+end
 tran 5n $&stop
 
-* read the trip points
-* Each search ends with x within 0.5 mV of its trip point. A search that ran
-* to the end of its range is reported, and fails the rows on its own.
+* read the trip point at VCM
+* Each search ends within 0.5 mV of its trip point. A search that ran to the
+* end of its range is reported, and fails the rows on its own.
+meas tran xmid find v(x) at=$&tmid
+let trip_mid = 0.15 + xmid
+let trip_mid_mv = 1000*trip_mid
+let offset_mv = 1000*(trip_mid - 0.15)
+echo "common mode VCM: trip $&trip_mid_mv mV"
+if abs(xmid) gt 0.063
+  echo "warning: the search at VCM ran to the end of its range"
+end
+echo "offset_mv = $&offset_mv"
+if sample gt 0.5
+  quit 0
+end
+
+* read the trip points at the other common modes
 meas tran tap_high find v(t10) at=1u
 meas tran tap_low find v(t6) at=1u
 let ref_mv = 1000*(tap_high - tap_low)
 echo "ref_mv = $&ref_mv"
-let tlow = 7.5*period + 35n
-let thigh = 12.5*period + 35n
-let tmid = 18.5*period + 35n
-meas tran xlow find v(x) at=$&tlow
-meas tran xhigh find v(x) at=$&thigh
-meas tran xmid find v(x) at=$&tmid
-let trip_low = 0.15 + xlow
-let trip_high = 0.15 + xhigh
-let trip_mid = 0.15 + xmid
+let tlow = 12.5*period + 35n
+let thigh = 17.5*period + 35n
+meas tran ylow find v(y) at=$&tlow
+meas tran yhigh find v(y) at=$&thigh
+let trip_low = trip_mid + ylow
+let trip_high = trip_mid + yhigh
 let trip_low_mv = 1000*trip_low
-let trip_mid_mv = 1000*trip_mid
 let trip_high_mv = 1000*trip_high
 echo "common mode VCM - 50 mV: trip $&trip_low_mv mV"
-echo "common mode VCM: trip $&trip_mid_mv mV"
 echo "common mode VCM + 50 mV: trip $&trip_high_mv mV"
-if abs(xlow) > 0.063
+if abs(ylow) gt 0.015
   echo "warning: the search at VCM - 50 mV ran to the end of its range"
 end
-if abs(xhigh - xlow) > 0.015
+if abs(yhigh - ylow) gt 0.015
   echo "warning: the search at VCM + 50 mV ran to the end of its range"
 end
-if abs(xmid - xhigh) > 0.031
-  echo "warning: the search at VCM ran to the end of its range"
-end
-let offset_mv = 1000*(trip_mid - 0.15)
 let trips = vector(3)
 let trips[0] = trip_low
 let trips[1] = trip_mid
 let trips[2] = trip_high
 let cm_shift_mv = 1000*(vecmax(trips) - vecmin(trips))
-echo "offset_mv = $&offset_mv"
 echo "cm_shift_mv = $&cm_shift_mv"
 
 * time the steps 5 mV either side of the trip point
-let rise_from = 20.5*period
-let fall_from = 21.5*period
+* Times run from the strobe's mid-supply crossing. Its 10-90% edge is printed
+* beside them.
+let rise_from = 19.5*period
+let fall_from = 20.5*period
+let rise_at = 0
+let fall_at = 0
 let trise = 0
 let tfall = 0
 let tready = 0
-meas tran trise when v(outp)=vhigh rise=1 from=$&rise_from
-meas tran tfall when v(outn)=vhigh rise=1 from=$&fall_from
-meas tran tready when v(rdy)=vmid rise=1 from=$&rise_from
+let strobe_edge = 0
+meas tran rise_at when v(ph1eb)=vmid rise=1 from=$&rise_from
+meas tran fall_at when v(ph1eb)=vmid rise=1 from=$&fall_from
+meas tran strobe_edge trig v(ph1eb) val=$&strobe_low rise=1 td=$&rise_from targ v(ph1eb) val=$&strobe_high rise=1 td=$&rise_from
+meas tran trise when v(outp)=vhigh rise=1 from=$&rise_at
+meas tran tfall when v(outn)=vhigh rise=1 from=$&fall_at
+meas tran tready when v(rdy)=vmid rise=1 from=$&rise_at
 let rdy_at = rise_from - 10n
 meas tran rdy_reset find v(rdy) at=$&rdy_at
-let power_from = 19*period
-let power_to = 21*period
+let power_from = 18*period
+let power_to = 20*period
 meas tran iavg avg i(vdd) from=$&power_from to=$&power_to
-if trise < rise_from
+if rise_at lt rise_from | fall_at lt fall_from | strobe_edge le 0
+  echo "error: no strobe edge found"
+  quit 1
+end
+if trise lt rise_at
   echo "error: OUTP did not rise at trip + 5 mV"
   quit 1
 end
-if tfall < fall_from
+if tfall lt fall_at
   echo "error: OUTN did not rise at trip - 5 mV"
   quit 1
 end
-if tready < rise_from
+if tready lt rise_at
   echo "error: RDY did not rise"
   quit 1
 end
-if rdy_reset > vmid
+if rdy_reset gt vmid
   echo "error: RDY stayed high through reset"
   quit 1
 end
-* measure from the strobe's mid-supply crossing, 0.2 ns into its edge
-let rise_ns = 1e9*(trise - rise_from - 0.2n)
-let fall_ns = 1e9*(tfall - fall_from - 0.2n)
+let rise_ns = 1e9*(trise - rise_at)
+let fall_ns = 1e9*(tfall - fall_at)
 let delay_ns = rise_ns
-if fall_ns > rise_ns
+if fall_ns gt rise_ns
   let delay_ns = fall_ns
 end
-let ready_ns = 1e9*(tready - rise_from - 0.2n)
+let ready_ns = 1e9*(tready - rise_at)
 let power_uw = -1e6*iavg*@vdd[dc]
+let strobe_edge_ns = 1e9*strobe_edge
+echo "strobe_edge_ns = $&strobe_edge_ns"
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
 echo "delay_ns = $&delay_ns"
@@ -181,12 +222,20 @@ echo "power_uw = $&power_uw"
 
 * check the decisions with 450 mV of overdrive
 * A preamplifier output held above VDDA floats, and at the strobe it follows
-* the latch tail down, so the highest output just before each strobe is
-* reported beside the decisions.
+* the latch tail down, so the highest output in the nanosecond before each
+* strobe is reported beside the decisions. The nanosecond ends where the
+* strobe starts to rise (10% of the supply), because the strobe's own edge
+* kicks both outputs up by a few tens of millivolts.
 let overdrive_errors = 0
 let preamp_over_mv = -1e3
-foreach k 22 23 24
-  let strobe = ($k + 0.5)*period
+foreach k 21 22 23
+  let half = ($k + 0.5)*period
+  let strobe = 0
+  meas tran strobe when v(ph1eb)=$&strobe_low rise=1 from=$&half
+  if strobe lt half
+    echo "error: no strobe at decision $k"
+    quit 1
+  end
   let before = strobe - 1n
   let after = strobe + 10n
   meas tran pa_high max v(xdut.pa) from=$&before to=$&strobe
@@ -200,7 +249,7 @@ foreach k 22 23 24
   if over gt preamp_over_mv
     let preamp_over_mv = over
   end
-  if $k lt 24
+  if $k lt 23
     if decision lt vmid
       let overdrive_errors = overdrive_errors + 1
       echo "decision $k wrong: OUTP low 450 mV above the trip point"

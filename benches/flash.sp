@@ -1,16 +1,16 @@
 flash thresholds and bubbles on a grid around each threshold
 
 .include $ROOT/spice/flash.spice
+.include $ROOT/benches/phase_load.inc
 
-* timing, as the clock generator's phases at a shortened period
 .param supply={vdd}
-.param period=60n half={period/2} edge=0.4n decisions=29
+.param period=100n half={period/2}
 .param dith=0
 
 * tighten the tolerance
 * At the default reltol of 1e-3 decisions a few millivolts from a threshold
-* scatter. The comparator bench uses the same setting.
-.option reltol=1e-4
+* scatter. The comparator bench uses the same settings.
+.option reltol=1e-4 trtol=20
 
 * supplies and references
 VDD vdd_s 0 {supply}
@@ -27,22 +27,18 @@ RCM vcm_s vcm 20
 * ladder
 XL refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 
-* phases
-* PH2 (hold) falls 2 ns after each period starts, PH1 (track) rises 1 ns
-* after it and falls 2 ns into the second half, FS rises 1.35 ns before PH1
-* falls and falls 0.85 ns after PH2, and PH2E leads PH2's fall by 0.5 ns.
-VP2 p2_s 0 PULSE({supply} 0 2n {edge} {edge} {half+1n} {period})
-RP2 p2_s ph2 20
-VP2B p2b_s 0 PULSE(0 {supply} 2n {edge} {edge} {half+1n} {period})
-RP2B p2b_s ph2b 20
-VP2E p2e_s 0 PULSE({supply} 0 1.5n {edge} {edge} {half+1.5n} {period})
-RP2E p2e_s ph2e 20
-VP1 p1_s 0 PULSE(0 {supply} 3.4n {edge} {edge} {half-1.8n} {period})
-RP1 p1_s ph1 20
-VP1B p1b_s 0 PULSE({supply} 0 3.4n {edge} {edge} {half-1.8n} {period})
-RP1B p1b_s ph1b 20
-VFS fs_s 0 PULSE(0 {supply} {half+0.65n} {edge} {edge} {half+1.8n} {period})
-RFS fs_s fs 20
+* clock generator on the 10 MHz clock
+* It has its own supply, as in the comparator bench. FS rises about 1 ns
+* after the clock falls half a period in, while PH1 still holds the
+* comparators on the input.
+VCG vcg_s 0 {supply}
+RCG vcg_s vddc 0.5
+VCK clk_s 0 PULSE(0 {supply} 0 1n 1n {half-1n} {period})
+RCK clk_s clk 50
+XG clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vddc 0 clkgen
+
+* the converter's other loads on the phases
+XPL ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vddc 0 phase_load_flash
 
 * dither select, static for a run
 VDH dith_s 0 {dith*supply}
@@ -132,9 +128,11 @@ XL6 f6 0 0 vddl vddl f6_b sky130_fd_sc_hd__inv_1
 XL7 f7 0 0 vddl vddl f7_b sky130_fd_sc_hd__inv_1
 
 .control
-save v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(x0) v(x1)
+save v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(x0) v(x1) v(fs)
 let vmid = 0.5*@vdd[dc]
-let period = 60n
+let strobe_low = 0.1*@vcg[dc]
+let strobe_high = 0.9*@vcg[dc]
+let period = 100n
 let stop = 29*period
 let bound = vector(8)
 let bound = 0*bound + 5
@@ -146,13 +144,31 @@ while d lt 2
   echo "grid run with DITH = $&d: 28 decisions"
   tran 0.5n $&stop 0 2n
 
+  * time the strobe's edge in the middle of the run
+  let edge_from = 14*period
+  let strobe_edge = 0
+  meas tran strobe_edge trig v(fs) val=$&strobe_low rise=1 td=$&edge_from targ v(fs) val=$&strobe_high rise=1 td=$&edge_from
+  if strobe_edge le 0
+    echo "error: no strobe edge found"
+    quit 1
+  end
+  let strobe_edge_ns = 1e9*strobe_edge
+  echo "strobe_edge_ns = $&strobe_edge_ns"
+
   * check every comparator at every decision
   * A wrong decision 5 mV from a threshold puts that comparator's error
   * between 5 and 15 mV, one 15 mV away puts it past 15 mV, and any other
-  * is a gross error.
+  * is a gross error. Each decision is read 5 ns after its strobe.
   let k = 1
   while k lt 29
-    let tread = k*period + period/2 + 3n
+    let half_at = k*period + period/2
+    let strobe = 0
+    meas tran strobe when v(fs)=$&vmid rise=1 from=$&half_at
+    if strobe lt half_at
+      echo "error: no strobe at decision $&k"
+      quit 1
+    end
+    let tread = strobe + 5n
     meas tran x find v(x$&d) at=$&tread
     let ones = 0
     let previous = 1
