@@ -1,6 +1,7 @@
 comparator offset, common-mode shift and delay at the +Vref/4 threshold
 
 .include $ROOT/benches/phase_load.inc
+.include $ROOT/benches/clock_phases.inc
 
 .param supply={vdd}
 .param period=100n
@@ -9,12 +10,8 @@ comparator offset, common-mode shift and delay at the +Vref/4 threshold
 
 * tighten the tolerance
 * The default reltol of 1e-3 is as large as a 1 mV imbalance in the latch
-* currents, and the decisions near the trip point then scatter. trtol at 20
-* keeps the strobe's 45 ps edge resolved and saves a third of the run time.
-* Against the default trtol it moved the trip points by under 0.2 mV and the
-* delay by under 3%. At 70 the edge came out at 0.22 ns and the trip point
-* spread by 7.5 mV over the common modes.
-.option reltol=1e-4 trtol=20
+* currents, and the decisions near the trip point then scatter.
+.option reltol=1e-4
 
 * supplies and references
 VDD vdd_s 0 {supply}
@@ -31,15 +28,12 @@ RCM vcm_s vcm 20
 * ladder
 XL refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 
-* clock generator on the 10 MHz clock
-* It has its own supply, so the power figure is the comparator's alone. The
-* clock rises at the start of each period, and the strobe (PH1EB) rises about
-* 2 ns after the clock falls half a period in.
+* clock generator phases at 10 MHz
+* The strobe (PH1EB) rises 2.17 ns after the half period.
+* VCG sets the level that the edges are timed against.
 VCG vcg_s 0 {supply}
 RCG vcg_s vddc 0.5
-VCK clk_s 0 PULSE(0 {supply} 0 1n 1n {period/2-1n} {period})
-RCK clk_s clk 50
-XG clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vddc 0 clkgen
+XG ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb clock_phases supply={supply} period={period}
 
 * the converter's other loads on the phases
 XPL ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vddc 0 phase_load_comp
@@ -97,7 +91,7 @@ XLR rdy 0 0 vddl vddl rdy_b sky130_fd_sc_hd__inv_1
 * mismatch sample flag
 * The kit's mismatch switch is 1 in a mismatch sample and 0 in the nominal
 * run. A sample stops after the search at VCM, which is all that its row
-* reads, because the clock generator costs about 5 CPU seconds a period.
+* reads, which keeps the 60 sample runs short.
 VMM mm 0 {MC_MM_SWITCH}
 
 .control
@@ -238,6 +232,10 @@ foreach k 21 22 23
   end
   let before = strobe - 1n
   let after = strobe + 10n
+  if after gt stop
+    echo "error: decision $k falls after the end of the run"
+    quit 1
+  end
   meas tran pa_high max v(xdut.pa) from=$&before to=$&strobe
   meas tran pb_high max v(xdut.pb) from=$&before to=$&strobe
   meas tran supply_low min v(vdda) from=$&before to=$&strobe

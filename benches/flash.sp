@@ -2,6 +2,7 @@ flash thresholds and bubbles on a grid around each threshold
 
 .include $ROOT/spice/flash.spice
 .include $ROOT/benches/phase_load.inc
+.include $ROOT/benches/clock_phases.inc
 
 .param supply={vdd}
 .param period=100n half={period/2}
@@ -9,8 +10,8 @@ flash thresholds and bubbles on a grid around each threshold
 
 * tighten the tolerance
 * At the default reltol of 1e-3 decisions a few millivolts from a threshold
-* scatter. The comparator bench uses the same settings.
-.option reltol=1e-4 trtol=20
+* scatter. The comparator bench uses the same setting.
+.option reltol=1e-4
 
 * supplies and references
 VDD vdd_s 0 {supply}
@@ -27,15 +28,13 @@ RCM vcm_s vcm 20
 * ladder
 XL refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 
-* clock generator on the 10 MHz clock
-* It has its own supply, as in the comparator bench. FS rises about 1 ns
-* after the clock falls half a period in, while PH1 still holds the
+* clock generator phases at 10 MHz
+* FS rises 1.15 ns after the half period, while PH1 still holds the
 * comparators on the input.
+* VCG sets the level that the edges are timed against.
 VCG vcg_s 0 {supply}
 RCG vcg_s vddc 0.5
-VCK clk_s 0 PULSE(0 {supply} 0 1n 1n {half-1n} {period})
-RCK clk_s clk 50
-XG clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vddc 0 clkgen
+XG ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb clock_phases supply={supply} period={period}
 
 * the converter's other loads on the phases
 XPL ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vddc 0 phase_load_flash
@@ -169,6 +168,10 @@ while d lt 2
       quit 1
     end
     let tread = strobe + 5n
+    if tread gt stop
+      echo "error: decision $&k falls after the end of the run"
+      quit 1
+    end
     meas tran x find v(x$&d) at=$&tread
     let ones = 0
     let previous = 1
