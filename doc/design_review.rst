@@ -165,9 +165,11 @@ Found by the project's benches
        the extracted converter gave 42.48 dB under ripple.
      - serious
      - Bypass is off in the converter. It also resolved the withdrawn
-       comparator cut's decisions (R8) the right way. The run costs about
-       half as much again.
-     - ``sndr_ripple``; ``doc/failures.rst``.
+       comparator cut's decisions (R8) the right way. Whole runs on the
+       extraction took 42.2 to 48.0 CPU-min without bypass against 39.8 to
+       44.2 with it. Under ripple the converter gave 43.69 dB without
+       bypass, so ``sndr_ripple`` stays open for another cause.
+     - ``sndr_ripple`` (open); ``doc/failures.rst``.
    * - P7
      - The comparator and flash benches took their phases from ideal pulses
        with 0.4 and 1 ns edges, while the clock generator's edges are 40 to

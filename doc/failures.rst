@@ -220,7 +220,10 @@ plates wrongly. Minimum CMFB switches cut the steps to 8 mV, and
 temperature then settles in 847 to 1,047 ns (start-up runs of commit
 209a23a). The converter keeps the default tolerance for its run time, so its
 output common modes may carry the same few-millivolt steps, which the
-differential signal does not see.
+differential signal does not see. A tolerance of 3e-15 gave the same
+settling instants, common-mode errors within 0.2 mV and bias errors within
+0.01% at ss_cold, -40 C and at tt, 27 C, for 13 to 26% less CPU (start-up
+runs on stage one's extraction, commit e4f6302), and the bench now uses it.
 
 Loop-bench operating points in gmin stepping
 --------------------------------------------
@@ -229,6 +232,18 @@ With the real ``bias`` in the loop benches every operating point fell into
 gmin stepping, which took 48 s for one point at tt. Node sets in ``ota`` and
 ``bias`` cured tt (13 s), but ss_cold still steps, and the loops bench costs
 about 340 CPU-s a run there (loops runs of commit 209a23a).
+
+On stage one's extraction, which carries none of the OTA's node sets, every
+stepping method failed under KLU, and ngspice fell back on a transient
+operating point with the output common modes 245 to 293 mV from VCM. The
+bench printed margins from that false state (loops at tt, 27 C, before
+commit 75c01be). The loop benches now use the sparse solver with node hints
+at each corner's values, and print no margin when an output common mode is
+more than 50 mV from VCM. At ss_cold, -40 C the typical hints are 0.2 to
+0.3 V off, and with the corner's own hints the operating point converged in
+27 Newton iterations against 1,178 (scratch operating-point runs). At tt,
+-40 C two of the four operating points still go through gmin stepping,
+because the hints have no temperature term.
 
 Loop phase read a whole turn off
 --------------------------------
@@ -407,8 +422,13 @@ and up to 1.26 mV. Without bypass the scatter fell to 0.08 mV rms, where
 ``reltol`` at 3e-4 with bypass gave 0.10 mV and a charge tolerance of
 1e-16 C with bypass 0.25 mV. Bypass holds a device's last charges while its
 voltages move less than the tolerances, and what it drops lands on the
-floating summing nodes. The converter now runs without bypass, at about 1.5
-times the CPU of a period (five-period runs at tt on a loaded machine).
+floating summing nodes. The converter now runs without bypass. Whole runs on
+the extraction took 42.2 to 48.0 CPU-min without it against 39.8 to 44.2
+with it, on a machine shared with other runs. Without bypass the converter
+gave 48.75 dB at tt, 48.01 dB at ss_cold and 47.61 dB at ff_hot, but
+43.69 dB under supply ripple, so the ripple has another way in as well
+(converter and supply-ripple runs of commit 74017e3 with ``mdac1``'s layout
+and bypass off).
 
 Bypass also explains most of the withdrawn comparator cut's failure above.
 Its 4-period converter deck at ``reltol`` 1e-3 without bypass resolved the

@@ -217,19 +217,29 @@ while it runs, and `make converter` shows it.
 
 Stage one's MDAC is drawn by `layout/mdac1.tcl` (`make layout` builds it into
 `build/layout/`) and signed off in `signoff/mdac1.toml`: DRC, LVS, its own
-gain row on the extraction, and a planted layout fault. The converter's
-configuration still simulates stage one's schematic, because the converter,
-loop and start-up benches have not been run on the extraction (see
-`signoff/pending`). That schematic carries no wire estimates, since the drawn
-cell's LVS allows no ideal capacitors, while the extraction adds about 70 fF
-to each summing node and 75 fF to each output. The back-end stages keep
-their estimates in `mdac_be`. On the extraction, stage one's operating point
-converges with ngspice's sparse solver, where KLU reported a singular
-matrix, so `mdac1_loop` uses the sparse solver.
+gain row on the extraction, and a planted layout fault. In
+`signoff/scrim_pipe.toml` the `mdac1` cell has its layout, so every bench
+that uses stage one or two (the converter, supply ripple, start-up, loops,
+`mdac1_settle` and `mdac1_loop`) simulates the capacitance-only extraction.
+That extraction adds about 70 fF to each summing node and 75 fF to each
+output. The back-end stages keep their wire estimates in `mdac_be`. The
+extraction carries none of the OTA's node sets, and KLU failed its operating
+points, so the loop benches use ngspice's sparse solver with node hints at
+each corner's values, and print no margin when an output common mode sits
+more than 50 mV from VCM.
+
+The converter runs without device bypass. Bypass reuses a device's last
+evaluation while its voltages move less than the tolerances, and the charge
+it drops lands on the floating summing nodes (`doc/failures.rst`).
 
 The comparator and flash benches run at input common modes of VCM - 50 mV,
 VCM and VCM + 50 mV (the comparator) and with a source like stage six's
 output (the flash, on a grid 5 and 15 mV either side of each threshold).
+Their phases come from sources with the clock generator's timing and 60 ps
+edges at tt through 20 ohm (`benches/clock_phases.inc`), into the loads that
+the converter puts on each phase (`benches/phase_load.inc`), because the
+clock generator's own transistors cost about 5 CPU-s a period at those
+benches' tolerance.
 `make crossed` runs each block's shortest bench at the crossed corners in
 `benches/crossed.toml`, outside CI, and `doc/crossed.rst` records that run.
 
