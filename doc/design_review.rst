@@ -279,8 +279,12 @@ Review of the first cut
      - A whole sign-off run cost about 338 CPU-min, about 170 min on a
        2-core machine.
      - serious
-     - See case 17.
-     - Each bench's CPU and the whole run's CPU in the README.
+     - *Open.* See case 17. Stage one's extraction, the sparse solver that
+       it needs in the loop benches, the real clock edges in the comparator
+       benches and the converter without device bypass keep the whole run
+       well over 200 CPU-min.
+     - Each bench's CPU and the whole run's CPU in the README;
+       ``cpu_whole_run`` in ``signoff/pending``.
    * - 16
      - The logic testbench checked only the weights, ``make rtl`` could run a
        stale image, and no spectrum test had a DC offset.
@@ -296,11 +300,16 @@ Review of the first cut
      - At 21 s a period over at least 112 periods the converter costs 39
        CPU-min against 20.
      - serious
-     - ``.option acct`` showed 282 time points a period, 200 of them forced
-       by the 0.5 ns cap that the print step sets. The step cap is now 2 ns,
-       device bypass is on, the calibration drains the pipeline once for
-       both stages, and the run is 112 periods.
-     - ``make cpu-periods``; the converter prints ``cpu_min``.
+     - *Open.* ``.option acct`` showed 282 time points a period, 200 of
+       them forced by the 0.5 ns cap that the print step sets. The step cap
+       is now 2 ns, the calibration drains the pipeline once for both
+       stages, and the run is 112 periods. A later profile found 1,345
+       Newton iterations a period, three quarters of the points in the 6 ns
+       after each clock edge and 73% of the time in device loads. Device
+       bypass, the one setting that saved time, moved the residues and is
+       off (P6).
+     - ``make cpu-periods``; the converter prints ``cpu_min``;
+       ``cpu_converter`` in ``signoff/pending``.
    * - 18
      - A preamplifier that subtracts the threshold with a second pair repeats
        case 10.

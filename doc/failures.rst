@@ -405,7 +405,9 @@ of commit 74017e3) then showed where the rest goes:
 So the budget needs about half the Newton iterations at the clock edges, or
 half the switching devices, and no solver setting found here gives that
 without loosening the tolerances that the latch decisions already need.
-``cpu_converter`` stays open in ``signoff/pending``.
+This profile ran with device bypass, which was later taken off because it
+moved the residues (next entry). ``cpu_converter`` stays open in
+``signoff/pending``.
 
 Device bypass moved the converter's residues
 --------------------------------------------
@@ -437,6 +439,37 @@ where the deck with bypass got every one of them wrong (scratch runs of the
 cut of commit b498574). The cut stays withdrawn, because the comparator
 bench, which runs at ``reltol`` 1e-5 without bypass, also failed one
 decision once its strobe edge was 0.15 ns.
+
+Flash decisions inverted under supply ripple
+--------------------------------------------
+
+With stage one's extraction and no device bypass, ``sndr_ripple`` gave
+43.69 dB against 48.75 dB for the same sine without ripple (supply-ripple and
+converter runs of commit 74017e3 with ``mdac1``'s layout). Weights were not
+the cause: the ripple run's codes gave 44.16 dB with nominal weights and the
+clean run's 49.13 dB. Scratch runs of 24 periods from the same decks, with
+every stage's residue and decision saved, showed where it goes:
+
+* Each stage's own residue error under ripple was 0.4 to 0.7 mV rms.
+  Stage one's residue followed the input's slope times a 100 to 200 ps
+  shift of the clock generator's PH1 edge, which the pipeline converts as a
+  real change of the sampled input.
+* The flash decided 1 or 2 codes wrong in 9 of 20 periods under ripple, and
+  in none without it. With the clock generator alone on a clean 1.8 V
+  supply and VDDA still rippling, it decided every one right.
+* Each wrong decision was an inversion. One preamplifier output sat at
+  VDDA, 0.37 to 0.52 V above the other, and the latch still resolved the
+  other way, the failure of case P5.
+* The comparator bench did not show it, with the ripple on its supply or
+  with 0.3 ns strobe edges, at 450 mV of overdrive.
+
+A rerun of periods 15 to 17 at ``reltol`` 1e-4 took other stage decisions
+from period 15 on, and its four flash decisions read there were right, two
+of them with a preamplifier output at VDDA. Four decisions do not settle
+whether the comparator or the converter deck's solver inverts, so
+``sndr_ripple`` stays open after this first attempt. The next step is a
+comparator bench that reproduces the converter's preamplifier levels under
+ripple, then a whole supply-ripple run at the tighter tolerance.
 
 Comparator benches on the clock generator cost 76 CPU-min
 ----------------------------------------------------------

@@ -24,106 +24,103 @@ after that correction.
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 623a1ac in a
-clean clone (`.ci/run`, 2026-12-20), which simulates the schematics, except
-the rows on the extraction. Stage one's drawn layout is signed off on its own
-in `signoff/mdac1.toml`, and its rows name the extraction. The worst value over
-corners (and temperatures, where a row has them) is given. Rows marked open
-are on `signoff/pending` with their reasons.
+The figures below come from the whole sign-off run of commit 9536663 in a
+clean clone (`.ci/run`, 2026-12-20). Stage one and stage two use the same
+drawn cell, so every row that simulates them runs on stage one's
+capacitance-only extraction. The other blocks are schematics with junction
+areas and wire estimates. Stage one's layout is also signed off on its own
+in `signoff/mdac1.toml`. The worst value over corners (and temperatures,
+where a row has them) is given. Rows marked open are on `signoff/pending`
+with their reasons.
 
 | Row | Limit | Result | Worst at | Source | Status |
 | --- | --- | --- | --- | --- | --- |
-| sndr_typ, calibrated SNDR | >= 46 dB | 48.59 dB (margin 2.6 dB) | tt | schematic | met |
-| sndr_corners | >= 43 dB | 47.51 dB (margin 4.5 dB; 48.59 at tt, 48.20 at ss_cold) | ff_hot | schematic | met |
-| sndr_ripple, 50 mV at 2.5 MHz on VDDA | >= 44 dB | 44.55 dB (margin 0.55 dB) | tt | schematic | met |
-| power, every supply and reference | <= 12 mW | 3.59 mW | tt | schematic | met |
-| settle_s1, stage one residue to 0.1% | <= 45 ns | 25.2 ns | ss_cold, 85 C | schematic | met |
-| settle_s1 / pm_s1 / cm_pm_s1 on the extraction | <= 45 ns / >= 60 / >= 45 deg | 36.2 ns / 85.3 / 75.0 deg | ff_hot, 85 C / ff_hot, -40 C / ss_cold, -40 C | extraction | not judged |
+| sndr_typ, calibrated SNDR | >= 46 dB | 48.75 dB (margin 2.75 dB) | tt | extraction | met |
+| sndr_corners | >= 43 dB | 47.61 dB (margin 4.61 dB; 48.75 at tt, 48.01 at ss_cold) | ff_hot | extraction | met |
+| sndr_ripple, 50 mV at 2.5 MHz on VDDA | >= 44 dB | 43.69 dB (short by 0.31 dB) | tt | extraction | open |
+| power, every supply and reference | <= 12 mW | 3.62 mW (4.20 at ff_hot) | tt | extraction | met |
+| settle_s1, stage one residue to 0.1% | <= 45 ns | 36.1 ns (margin 8.9 ns) | ff_hot, 85 C | extraction | met |
+| pm_s1, stage one loop | >= 60 deg | 85.3 deg | ff_hot, -40 C | extraction | met |
+| cm_pm_s1, stage one CMFB loop | >= 45 deg | 75.0 deg | ss_cold, -40 C | extraction | met |
+| pm_loops, stages two, three and six | >= 60 deg | 82.2 deg | ss_cold, -40 C | extraction (stage two) | met |
+| cm_pm_loops | >= 45 deg | 72.1 deg | ss_cold, -40 C | extraction (stage two) | met |
+| startup, common mode within 10 mV | <= 2000 ns | 1047 ns | ss_cold, -40 C | extraction | met |
+| comp_offset, mean and 3 sigma of 20 samples | +-50 mV | -25.0 mV | ff_hot | schematic | met |
 | gain_s1, stage one closed-loop gain shortfall | 0 to 0.5 % | 0.21 to 0.25 % | tt (nearest the limit) | extraction | met |
-| pm_s1, stage one loop | >= 60 deg | 84.2 deg | ff_hot, -40 C | schematic | met |
-| cm_pm_s1, stage one CMFB loop | >= 45 deg | 74.9 deg | ss_cold, -40 C | schematic | met |
-| pm_loops, stages two, three and six | >= 60 deg | 81.7 deg | ff_hot, -40 C | schematic | met |
-| cm_pm_loops | >= 45 deg | 72.1 deg | ss_cold, -40 C | schematic | met |
-| startup, common mode within 10 mV | <= 2000 ns | 1047 ns | ss_cold, -40 C | schematic | met |
-| comp_offset, mean and 3 sigma of 20 samples | +-50 mV | -26.2 mV | ff_hot | schematic | met |
 | rtl_bench, logic testbench failures | 0 | 0 (two listed misses) | Icarus | logic | met |
 | rtl_reset, unknown bits after reset | 0 | 0 | Icarus | logic | met |
 | model_agreement, inl, cal_recovery | | not built | | | open |
 | flow_route, flow_antenna, flow_setup, flow_hold | | not built | | | open |
 
-The settle_s1, pm_s1 and cm_pm_s1 figures on the extraction come from
-`signoff sim` runs of commit 54ddf8e with a copy of `signoff/scrim_pipe.toml`
-that gives `mdac1` its layout, because the converter, loop and start-up
-benches do not yet run on the extraction (see `signoff/pending`).
-
 The drawn stage one has no DRC error, matches its schematic in LVS (174
-devices, 24 ports) and covers 42,623 um^2 (`signoff run signoff/mdac1.toml`,
-commit 623a1ac).
+devices, 24 ports) and covers 42,623 um^2 (`signoff run signoff/mdac1.toml`
+in the same run).
 
-The project's own rows, from the same runs:
+The project's own rows, from the same run:
 
-| Row | Limit | Result | Status |
-| --- | --- | --- | --- |
-| switch_ron, input and calibration gates | <= 2500 ohm | 1980 ohm (ss_cold, -40 C) | met |
-| clk_nonoverlap / clk_early_lead / clk_early_lag | >= 1 / >= 0.3 / <= 0.8 ns | 1.44 / 0.43 / 0.54 ns | met |
-| clk_high / clk_edge / clk_skew | >= 47 / <= 0.5 / <= 0.1 ns | 47.5 / 0.41 / 0.065 ns | met |
-| clk_flash_lead, FS before PH1 falls | >= 1 ns | 1.39 ns (ff_hot) | met |
-| bias_error / bias_vcmi / bias_power | <= 5 % / 0.40 to 0.50 V / <= 100 uA | 0.98 % / 0.449 to 0.450 V / 79.1 uA | met |
-| bias_vcmi_ripple, VCMI with 50 mV at 2.5 MHz on VDDA | <= 1.2 mV | 0.70 mV | met |
-| vcmi_pm, VCMI buffer loop | >= 60 deg | 70.8 deg (ff_hot, -40 C) | met |
-| startup_cm / startup_bias | <= 50 mV / <= 5 % | 14.4 mV / 0.96 % (ss_cold, -40 C) | met |
-| comp_delay / comp_ready / comp_power / comp_cm_shift | <= 1 ns / <= 1 ns / <= 5.3 uW / <= 5 mV | 0.59 / 0.36 ns / 2.81 uW / 0.5 mV | met |
-| comp_overdrive / comp_preamp_over, 450 mV from the trip point | 0 / <= 20 mV | 0 / 0.005 mV | met |
-| flash_thresholds / flash_bubbles | <= 15 mV / 0 | within 5 mV / 0 | met |
+| Row | Limit | Result | Source | Status |
+| --- | --- | --- | --- | --- |
+| switch_ron, input and calibration gates | <= 2500 ohm | 1980 ohm (ss_cold, -40 C) | schematic | met |
+| clk_nonoverlap / clk_early_lead / clk_early_lag | >= 1 / >= 0.3 / <= 0.8 ns | 1.44 / 0.43 / 0.54 ns | schematic | met |
+| clk_high / clk_edge / clk_skew | >= 47 / <= 0.5 / <= 0.1 ns | 47.5 / 0.41 / 0.065 ns | schematic | met |
+| clk_flash_lead, FS before PH1 falls | >= 1 ns | 1.39 ns (ff_hot) | schematic | met |
+| bias_error / bias_vcmi / bias_power | <= 5 % / 0.40 to 0.50 V / <= 100 uA | 0.98 % / 0.449 to 0.450 V / 79.1 uA | schematic | met |
+| bias_vcmi_ripple, VCMI with 50 mV at 2.5 MHz on VDDA | <= 1.2 mV | 0.70 mV | schematic | met |
+| vcmi_pm, VCMI buffer loop | >= 60 deg | 70.8 deg (ff_hot, -40 C) | extraction | met |
+| startup_cm / startup_bias | <= 50 mV / <= 5 % | 19.7 mV / 0.96 % (ss_cold, -40 C) | extraction | met |
+| comp_delay / comp_ready / comp_power / comp_cm_shift | <= 1 ns / <= 1 ns / <= 5.3 uW / <= 5 mV | 0.57 / 0.34 ns / 2.86 uW / 0.5 mV | schematic | met |
+| comp_overdrive / comp_preamp_over, 450 mV from the trip point | 0 / <= 20 mV | 0 / 13.3 mV | schematic | met |
+| flash_thresholds / flash_bubbles | <= 15 mV / 0 | within 5 mV / 0 | schematic | met |
 
 The four stage weights from the sequencer (W1(+1), W1(-1), W2(+1), W2(-1)),
-in LSB9, were 128.5, -128.5, 64.5 and -64.5 at tt, 127.5, -127.5, 64 and
--63.5 at ss_cold and 126.5, -126.5, 63.5 and -63.5 at ff_hot. The planted faults are caught: the swapped early clock driver
-(`tests/faults/clkgen_early_swapped.patch`) by clk_early_lead, and one of
-stage one's feedback capacitor units drawn as a sampling unit
-(`tests/faults/mdac1_cf_unit_on_cs.patch`) by LVS.
+in LSB9, were 127, -128.5, 64 and -64 at tt, 128.5, -129.5, 64 and -64.5 at
+ss_cold, and 127, -128, 64 and -64 at ff_hot. The planted faults are caught:
+the swapped early clock driver (`tests/faults/clkgen_early_swapped.patch`) by
+clk_early_lead, and one of stage one's feedback capacitor units drawn as a
+sampling unit (`tests/faults/mdac1_cf_unit_on_cs.patch`) by LVS.
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 ![Stage one loop gain](doc/loop_s1.png)
 ![Stage one settling](doc/settling_s1.png)
 ![Stage one layout](doc/mdac1_layout.png)
 
-The spectrum comes from the tt converter run of commit 623a1ac, the loop
-gain and settling plots from `make plots` runs of commit f74a189 on stage
-one's schematic, and the layout picture from commit 7958920.
+The spectrum, loop gain and settling plots come from the tt converter run
+and the tt, 27 C `mdac1_loop` and `mdac1_settle` runs of that sign-off run,
+on the extraction, drawn by `scripts/plots.tcl` (which `make plots` runs
+after its own simulations). The layout picture comes from commit 7958920.
 
 ### CPU time
 
-The whole sign-off run of commit 623a1ac in a clean clone (`.ci/run`, which
-runs `make test`) took 2,568 s of wall time on 8 cores and ended `SIGNOFF
+The whole sign-off run of commit 9536663 in a clean clone (`.ci/run`, which
+runs `make test`) took 3,522 s of wall time on 8 cores and ended `SIGNOFF
 PASS mdac1` and `SIGNOFF OPEN scrim_pipe`. Each run is one ngspice thread.
 The converter's figures are its own `cpu_min`. The block benches' figures
 are the spans of the files in each run folder, which leave out the netlist
 parse before the first file is written, so they are low by up to a minute a
-run.
+run. Part of the run shared the machine with scratch simulations.
 
 | Bench | Runs | CPU (min) | Longest run (min) |
 | --- | --- | --- | --- |
-| converter, tt / ss_cold / ff_hot | 3 | 35.1 / 39.2 / 35.9 | 39.9 |
-| supply_ripple | 1 | 34.8 | 35.5 |
-| startup | 9 | about 79 | 9.8 |
-| loops | 9 | about 24 | 5.3 |
-| mdac1_settle | 9 | about 13 | 2.1 |
-| mdac1_loop | 9 | about 6 | 1.4 |
-| comp (20 mismatch samples at each corner) | 63 | about 6 | 0.1 |
-| flash | 3 | about 8 | 2.9 |
+| converter, tt / ss_cold / ff_hot | 3 | 46.1 / 50.4 / 44.3 | 55.7 (ss_cold, wall) |
+| supply_ripple | 1 | 45.5 | 50.8 (wall) |
+| startup | 9 | about 78 | 12.1 |
+| loops | 9 | about 34 | 5.6 |
+| mdac1_settle | 9 | about 24 | 3.8 |
+| mdac1_loop | 9 | about 6 | 1.6 |
+| flash | 3 | about 13 | 4.6 |
+| comp (20 mismatch samples at each corner) | 63 | about 4 | 0.2 |
 | clkgen, bias, switch_ron, rtl | 16 | about 3 | 0.8 |
 | `signoff/mdac1.toml` (DRC, LVS, extraction, gain, fault) | | about 5 | 1.5 |
-| whole run | | about 290 | |
+| whole run | | about 350 | |
 
-This is over the budget of 200 CPU-min for a whole run, 20 CPU-min a
+This is far over the budget of 200 CPU-min for a whole run, 20 CPU-min a
 converter corner and 60 CPU-min for the block benches, and the converter
 runs are over the 30-minute limit for one run, so a 2-core machine would not
-finish in CI's 120 minutes. The loop bench now reads its output common mode
-from the operating point of each AC sweep instead of solving it twice, which
-cut it from about 52 to 24 CPU-min. The start-up bench pays for the tighter
-charge tolerance that removes its numerical steps, and device bypass there
-moved its figures by 4 to 7%. These are open in `signoff/pending`.
+finish in CI's 120 minutes. Stage one's extraction needs the sparse solver
+in the loop benches, the converter runs without device bypass, which moved
+its residues, and the start-up bench keeps a 3 fC charge tolerance. Where
+the converter's time goes is in `doc/failures.rst`. These are open in
+`signoff/pending`.
 
 ## Using it
 
