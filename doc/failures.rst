@@ -467,9 +467,16 @@ A rerun of periods 15 to 17 at ``reltol`` 1e-4 took other stage decisions
 from period 15 on, and its four flash decisions read there were right, two
 of them with a preamplifier output at VDDA. Four decisions do not settle
 whether the comparator or the converter deck's solver inverts, so
-``sndr_ripple`` stays open after this first attempt. The next step is a
-comparator bench that reproduces the converter's preamplifier levels under
-ripple, then a whole supply-ripple run at the tighter tolerance.
+``sndr_ripple`` stayed open after this first attempt.
+
+The second attempt reran the 24-period ripple deck with the step capped at
+0.2 ns instead of 2 ns, at the same ``reltol`` and without bypass. The flash
+then decided all 20 periods right (scratch run of commit 9536663). The
+inversions come from the converter deck's 2 ns step between clock edges,
+which the ripple turns into an error at the strobe, and not from the
+comparator. A smaller cap costs about twice the CPU of a period, so whole
+supply-ripple runs with 0.2, 0.5 and 1 ns caps were started to find the
+largest cap that converts the ripple faithfully.
 
 Comparator benches on the clock generator cost 76 CPU-min
 ----------------------------------------------------------
