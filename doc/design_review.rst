@@ -7,7 +7,7 @@ netlist and its plan changes read once more (cases 10 to 21), and the changed
 comparator, flash strobe and simulation settings were given to a fresh reader
 with the specification and the plan, who worked cases through them by hand
 (cases R1 to R4). The comparator was read again after its preamplifier's
-loads became resistors (cases R8 to R14). Cases P1 to P7 were found by the
+loads became resistors (cases R8 to R14). Cases P1 to P8 were found by the
 project's own benches and runs. Each table keeps every case that held, what
 was done about it and the test or run that covers it. A case marked *open*
 is on ``signoff/pending``.
@@ -184,6 +184,17 @@ Found by the project's benches
        ``clk_edge`` keeps its 2 pF load, which is ten times the largest
        phase load and bounds the edge from above.
      - ``comp`` and ``flash`` benches (``strobe_edge_ns``).
+   * - P8
+     - Under supply ripple the converter deck's 2 ns step between clock
+       edges let the flash invert 1 or 2 codes in 9 of 20 periods, with one
+       preamplifier output at VDDA (43.69 dB on ``sndr_ripple``). A 0.2 ns
+       cap, or the clock generator on a clean supply, gave every decision
+       right.
+     - serious
+     - *Open.* A smaller step cap costs about twice the CPU of a period.
+       Whole supply-ripple runs with smaller caps are needed to pick the
+       cap.
+     - ``sndr_ripple`` (open); ``doc/failures.rst``.
 
 Changes to the plan
 -------------------
