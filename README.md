@@ -52,6 +52,11 @@ with their reasons.
 | model_agreement, inl, cal_recovery | | not built | | | open |
 | flow_route, flow_antenna, flow_setup, flow_hold | | not built | | | open |
 
+The supply-ripple figure is short because the converter deck's 2 ns step
+between clock edges inverts some flash decisions under ripple. A scratch
+run with a 0.2 ns cap decided every one right, and a whole supply-ripple run
+with a smaller cap is still to be made (`doc/failures.rst`).
+
 The drawn stage one has no DRC error, matches its schematic in LVS (174
 devices, 24 ports) and covers 42,623 um^2 (`signoff run signoff/mdac1.toml`
 in the same run).
