@@ -471,7 +471,9 @@ whether the comparator or the converter deck's solver inverts, so
 
 The second attempt reran the 24-period ripple deck with the step capped at
 0.2 ns instead of 2 ns, at the same ``reltol`` and without bypass. The flash
-then decided all 20 periods right (scratch run of commit 9536663). The
+then decided all 20 periods right (scratch run of commit 9536663). With the
+2 ns cap and ``reltol`` at 1e-4 it did too, in about half again the time of
+the 0.2 ns cap. The
 inversions come from the converter deck's 2 ns step between clock edges,
 which the ripple turns into an error at the strobe, and not from the
 comparator. A smaller cap costs about twice the CPU of a period, so whole
