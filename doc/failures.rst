@@ -457,9 +457,10 @@ every stage's residue and decision saved, showed where it goes:
 * The flash decided 1 or 2 codes wrong in 9 of 20 periods under ripple, and
   in none without it. With the clock generator alone on a clean 1.8 V
   supply and VDDA still rippling, it decided every one right.
-* Each wrong decision was an inversion. One preamplifier output sat at
-  VDDA, 0.37 to 0.52 V above the other, and the latch still resolved the
-  other way, the failure of case P5.
+* The two wrong decisions whose nodes were saved (two comparators in one
+  period) were inversions. One preamplifier output sat at VDDA, 0.37 to
+  0.52 V above the other, and the latch still resolved the other way, the
+  failure of case P5.
 * The comparator bench did not show it, with the ripple on its supply or
   with 0.3 ns strobe edges, at 450 mV of overdrive.
 
