@@ -93,3 +93,39 @@ were:
      - <= 2500 ohm
      - 1980 ohm
      - ss_rc_low, -40 C
+
+Rerun on the extraction and the real clock edges
+------------------------------------------------
+
+The same benches were run again at the same eight points at commit 997f819,
+where ``mdac1_loop`` and ``mdac1_settle`` simulate stage one's extraction and
+the comparator and flash benches take the clock generator's 60 ps edges
+(``make crossed``). Every row was met again. The figures that moved were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+   * - settle_s1
+     - <= 45 ns
+     - 37.4 ns
+     - ff_rc_high, 85 C
+   * - pm_s1 / cm_pm_s1
+     - >= 60 / >= 45 deg
+     - 85.2 / 74.1 deg
+     - ss_rc_low, -40 C
+   * - comp_delay / comp_ready
+     - <= 1 ns
+     - 0.59 / 0.37 ns
+     - ss_rc_low
+   * - comp_power / comp_cm_shift
+     - <= 5.3 uW / <= 5 mV
+     - 3.43 uW / 1.0 mV
+     - ff_rc_high, 85 C / ff_lv, -40 C
+   * - comp_preamp_over
+     - <= 20 mV
+     - 15.7 mV
+     - ff_rc_high, 85 C
