@@ -191,9 +191,9 @@ Found by the project's benches
        cap, or the clock generator on a clean supply, gave every decision
        right.
      - serious
-     - *Open.* A smaller step cap costs about twice the CPU of a period.
-       Whole supply-ripple runs with smaller caps are needed to pick the
-       cap.
+     - *Open.* A whole supply-ripple run with a 1 ns cap gave 42.44 dB,
+       so the cap alone does not settle it, and the comparator is not yet
+       cleared.
      - ``sndr_ripple`` (open); ``doc/failures.rst``.
 
 Changes to the plan

@@ -474,12 +474,12 @@ The second attempt reran the 24-period ripple deck with the step capped at
 0.2 ns instead of 2 ns, at the same ``reltol`` and without bypass. The flash
 then decided all 20 periods right (scratch run of commit 9536663). With the
 2 ns cap and ``reltol`` at 1e-4 it did too, in about half again the time of
-the 0.2 ns cap. The
-inversions come from the converter deck's 2 ns step between clock edges,
-which the ripple turns into an error at the strobe, and not from the
-comparator. A smaller cap costs about twice the CPU of a period, so whole
-supply-ripple runs with 0.2, 0.5 and 1 ns caps were started to find the
-largest cap that converts the ripple faithfully.
+the 0.2 ns cap. A whole supply-ripple run with the cap at 1 ns then gave
+42.44 dB (57.8 CPU-min, scratch run of commit 9536663), no better than at
+2 ns. So the solver's step and tolerance move the flash decisions under
+ripple, but a 1 ns cap does not remove the loss, and whether the comparator
+or the solver is at fault is still open. Runs at 0.5 and 0.2 ns did not
+finish here.
 
 Comparator benches on the clock generator cost 76 CPU-min
 ----------------------------------------------------------

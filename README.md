@@ -52,10 +52,10 @@ with their reasons.
 | model_agreement, inl, cal_recovery | | not built | | | open |
 | flow_route, flow_antenna, flow_setup, flow_hold | | not built | | | open |
 
-The supply-ripple figure is short because the converter deck's 2 ns step
-between clock edges inverts some flash decisions under ripple. A scratch
-run with a 0.2 ns cap decided every one right, and a whole supply-ripple run
-with a smaller cap is still to be made (`doc/failures.rst`).
+The supply-ripple figure is short because some flash decisions invert under
+ripple. A 24-period scratch run with a 0.2 ns step cap, or with `reltol` at
+1e-4, decided every one right, but a whole supply-ripple run with a 1 ns cap
+gave 42.44 dB, so the cause is still open (`doc/failures.rst`).
 
 The drawn stage one has no DRC error, matches its schematic in LVS (174
 devices, 24 ports) and covers 42,623 um^2 (`signoff run signoff/mdac1.toml`
