@@ -475,7 +475,7 @@ The second attempt reran the 24-period ripple deck with the step capped at
 then decided all 20 periods right (scratch run of commit 9536663). With the
 2 ns cap and ``reltol`` at 1e-4 it did too, in about half again the time of
 the 0.2 ns cap. A whole supply-ripple run with the cap at 1 ns then gave
-42.44 dB (57.8 CPU-min, scratch run of commit 9536663), no better than at
+42.44 dB (57.8 CPU-min, scratch run of commit c312d78), no better than at
 2 ns. So the solver's step and tolerance move the flash decisions under
 ripple, but a 1 ns cap does not remove the loss, and whether the comparator
 or the solver is at fault is still open. Runs at 0.5 and 0.2 ns did not
