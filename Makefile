@@ -4,13 +4,17 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/scrim_pipe.toml
 CORNERS  := tt ss_cold ff_hot
 
-.PHONY: test tcltest layout signoff converter ripple rtl blocks crossed plots cpu-periods lock clean
+.PHONY: test tcltest mutants layout signoff converter ripple rtl blocks crossed plots cpu-periods lock clean
 
 # whole test: measurement code, then sign-off
-test: tcltest signoff
+test: tcltest mutants signoff
 
 tcltest:
 	tclsh tests/all.tcl
+
+# planted measurement bugs, each applied to a copy
+mutants:
+	tclsh tests/mutants.tcl
 
 # stage one's drawn MDAC, from its Magic script into build/layout
 layout:
