@@ -4,7 +4,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/scrim_pipe.toml
 CORNERS  := tt ss_cold ff_hot
 
-.PHONY: test tcltest mutants layout signoff converter ripple rtl blocks crossed plots cpu-periods lock clean
+.PHONY: test tcltest mutants phase-load layout signoff converter ripple rtl blocks crossed plots cpu-periods lock clean
 
 # whole test: measurement code, then sign-off
 test: tcltest mutants signoff
@@ -66,6 +66,12 @@ plots: layout
 	$(SIGNOFF) sim $(CONFIG) mdac1_settle --corner tt --at temp=27 --out build/runs/settle_tt
 	tclsh scripts/plots.tcl
 	$(PYTHON_EXE) doc/layout_png.py
+
+# phase loads and timing for the comparator and flash benches, from a converter run at tt
+PHASE_RUN := build/phase_load/spec/phase_charge/tt
+phase-load: layout
+	$(SIGNOFF) sim benches/phase_load.toml phase_charge --corner tt --out build/phase_load
+	cp $(PHASE_RUN)/phase_load.inc $(PHASE_RUN)/clock_phases.inc benches/
 
 # CPU time of a 10-period converter run at each corner
 cpu-periods:

@@ -114,8 +114,9 @@ Three attempts are recorded, each at tt and 27 C with the input held at VCM
 The replica sets the error but not the late steps. The fix to try next is a
 reference switch pair with matched charge injection (a transmission gate to
 each reference) together with a replica biased at the control devices' drain
-voltage. Until then the rows ``startup`` and ``startup_cm`` are open in
-``signoff/pending``.
+voltage. Both rows were met once CMREF came from a replica of a whole half
+circuit and the reference switches were matched (1047 ns and 14.4 mV, CI run
+of commit 6e0075d), and they have stayed met since.
 
 Flash input compressed by comparator kickback
 ---------------------------------------------
@@ -149,8 +150,9 @@ Three attempts were run as whole converter runs (``signoff sim``, 2026-12-20):
 The first reaches 46 dB at tt, but it has not yet been run at the other
 corners or with supply ripple, and the flash bench needs a source impedance
 like stage six's before its threshold row can judge it. The design therefore
-keeps the netlists that the whole sign-off run tested, and ``sndr_typ`` stays
-open.
+kept the netlists that the whole sign-off run tested. ``sndr_typ`` was met
+once the comparator formed Vin - Vth on capacitors with one preamplifier pair
+(48.21 dB, CI run of commit 6e0075d).
 
 Converter time step held at the print step
 ------------------------------------------
@@ -321,7 +323,8 @@ well over 100 ns and the preamplifier no longer passes the input to the
 latch. The comparator bench did not show this, so its run ends in a state
 that the converter does not reach. The fix to try next is about ten times
 the preamplifier current, with loads scaled to keep the output level, within
-the comparator's 5.3 uW; ``sndr_corners`` stays open until then.
+the comparator's 5.3 uW. ``sndr_corners`` was met after the third attempt
+below (47.51 dB at ff_hot, converter run of commit 8e5b42c).
 
 A second attempt at ff_hot, with five times the preamplifier's tail current
 (w = 2.1 um) and 2.5/1 um loads, met the comparator bench's nominal rows at
@@ -519,5 +522,5 @@ configuration with ``mdac1``'s layout, before commit 8e5b42c). Without the
 extracted capacitors it converged, and no single quarter of them broke it,
 so no element was at fault. With ngspice's default sparse solver it
 converged and gave 86.8 deg of phase margin, so ``mdac1_loop`` uses the
-sparse solver (commit 8e5b42c). The loops bench still uses KLU, because it
-simulates the schematic.
+sparse solver (commit 8e5b42c). The loops bench moved to the sparse solver
+too once it simulated the extraction of stage two.

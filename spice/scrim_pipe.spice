@@ -23,6 +23,29 @@ XS5 S4P S4N T6 T10 VREFP VREFN VCM VCMI
 XS6 S5P S5N T6 T10 VREFP VREFN VCM VCMI
 + PH2 PH2B PH2E PH2EB PH1 PH1B S6P S6N C6H C6L IB6 VDDA VSSA stage_be wload=6
 
+* top-level wire estimates
+* The six stages and the flash sit in a row about 1.2 mm long, with the clock
+* generator, bias and ladder at the flash end. Each net that reaches every
+* stage runs the whole row on metal2 or metal3 beside its neighbours, about
+* 0.14 fF/um (17.5 aF/um^2 area, 38 aF/um fringe and 50 aF/um sidewall a side
+* in the kit's extraction rules), so 170 fF. FS and FSB reach only the flash.
+CWPH1 PH1 VSSA 170f
+CWPH1B PH1B VSSA 170f
+CWPH1E PH1E VSSA 170f
+CWPH1EB PH1EB VSSA 170f
+CWPH2 PH2 VSSA 170f
+CWPH2B PH2B VSSA 170f
+CWPH2E PH2E VSSA 170f
+CWPH2EB PH2EB VSSA 170f
+CWFS FS VSSA 30f
+CWFSB FSB VSSA 30f
+CWREFP VREFP VSSA 170f
+CWREFN VREFN VSSA 170f
+CWT6 T6 VSSA 170f
+CWT10 T10 VSSA 170f
+CWVCM VCM VSSA 170f
+CWVCMI VCMI VSSA 170f
+
 * flash strobes on FS, ahead of stage six's release
 XFL S6P S6N T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VCM FS PH1 PH1B PH2 PH2B PH2E DITH
 + F1 F2 F3 F4 F5 F6 F7 VDDA VSSA flash
