@@ -80,6 +80,15 @@ foreach cell [dict keys $used] {
 }
 close $cells_out
 
+# merge parallel identical MOS into one instance with m=
+# Split fingers of the extraction and the standard cells cost device loading
+# and equations for nothing. No converter run draws mismatch, which copies
+# made with m would share.
+source [file join $root scripts netlist.tcl]
+set merged [file join $work merged.spice]
+set counts [::scrim::netlist::merge_files [list $env(SIGNOFF_NETLIST) [file join $work stdcells.spice]] $merged]
+puts "MOS instances in the cells: [dict get $counts before], [dict get $counts after] after merging"
+
 # write the deck
 set supply [expr {$ripple ? "sin($vdd 0.05 2.5meg)" : $vdd}]
 set amplitude [expr {$full_scale / 2.0 * pow(10.0, -1.0 / 20.0)}]
@@ -98,8 +107,7 @@ foreach k $stages {
 set deck [open [file join $work converter.sp] w]
 puts $deck "* scrim-pipe converter, [expr {$ripple ? "supply ripple" : "sine"}]"
 puts $deck ".include $env(SIGNOFF_HEADER)"
-puts $deck ".include $env(SIGNOFF_NETLIST)"
-puts $deck ".include [file join $work stdcells.spice]"
+puts $deck ".include $merged"
 foreach path $levels {
     puts $deck ".include $path"
 }
