@@ -21,17 +21,23 @@ ECMC cmc_dc 0 vol='v(CMREF)+(v(OUTP)+v(OUTN))/2-v(VCM)'
 LCMC cmc_dc CMC 1e12
 .ends
 
-* Operating point hints by corner
-* At ss_cold the OTA tails sit near 1.23 V and the bias block's PB near 0.85 V, 0.2 to
-* 0.3 V from the typical hints in ota and bias, which sent every operating point into
-* gmin stepping. The supply names the corner (1.7 V is ss_cold), and the typical
-* values also serve ff_hot. A hint only moves Newton's starting point.
+* Operating point hints by corner and temperature
+* Each hint is its process's node voltage at 27 C plus a linear temperature term, from
+* sparse-solver operating points of the loops bench at -40, 27 and 85 C, where the
+* three processes fit one slope to within 5 mV. The supply names the process (1.7 V is
+* ss, 1.9 V ff), so the crossed corners start from another process's values. .param
+* cannot read the circuit temperature, so each bench sets hint_temp from it with
+* alterparam and reloads the circuit before its first analysis. A hint only moves
+* Newton's starting point.
+.param hint_temp=27
 .param hint_ss={vdd < 1.75}
-.param hint_tail={hint_ss ? 1.23 : 1.05}
-.param hint_fold={hint_ss ? 0.26 : 0.29}
-.param hint_cmref={hint_ss ? 0.77 : 0.73}
-.param hint_top={vdd - 0.25}
-.param hint_bias_pb={hint_ss ? 0.85 : 1.13}
-.param hint_bias_tail={hint_ss ? 1.28 : 1.13}
-.param hint_bias_nb={hint_ss ? 0.75 : 0.71}
-.param hint_bias_na={hint_ss ? 0.78 : 0.72}
+.param hint_ff={vdd > 1.85}
+.param hint_dt={hint_temp - 27}
+.param hint_tail={(hint_ss ? 1.13 : hint_ff ? 0.97 : 1.05) - 1.41e-3 * hint_dt}
+.param hint_fold={(hint_ss ? 0.30 : hint_ff ? 0.28 : 0.29) + 0.70e-3 * hint_dt}
+.param hint_cmref={(hint_ss ? 0.744 : hint_ff ? 0.722 : 0.734) - 0.43e-3 * hint_dt}
+.param hint_top={vdd - 0.27 - 0.51e-3 * hint_dt}
+.param hint_bias_pb={(hint_ss ? 0.949 : hint_ff ? 1.300 : 1.125) + 1.51e-3 * hint_dt}
+.param hint_bias_tail={(hint_ss ? 1.184 : hint_ff ? 1.073 : 1.129) - 1.40e-3 * hint_dt}
+.param hint_bias_nb={(hint_ss ? 0.721 : hint_ff ? 0.692 : 0.707) - 0.43e-3 * hint_dt}
+.param hint_bias_na={(hint_ss ? 0.739 : hint_ff ? 0.695 : 0.717) - 0.52e-3 * hint_dt}

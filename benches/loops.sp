@@ -270,6 +270,10 @@ IVO 0 vcmivb dc 0 ac 0
 + v(xrefvb.xbias.pb)={hint_bias_pb} v(xrefvb.xbias.tail)={hint_bias_tail} v(xrefvb.xbias.nb)={hint_bias_nb} v(xrefvb.xbias.na)={hint_bias_na}
 
 .control
+* set the hints' temperature and reload before the first analysis
+alterparam hint_temp = $temp
+reset
+
 let pm_min = 180
 let cm_min = 180
 let gain_min = 200

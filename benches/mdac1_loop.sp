@@ -93,6 +93,10 @@ IOP 0 outbp dc 0 ac 0
 ION 0 outbn dc 0 ac 0
 
 .control
+* set the hints' temperature and reload before the first analysis
+alterparam hint_temp = $temp
+reset
+
 set pm_min = 180
 set cm_min = 180
 set gain_min = 200

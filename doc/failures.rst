@@ -521,3 +521,32 @@ so no element was at fault. With ngspice's default sparse solver it
 converged and gave 86.8 deg of phase margin, so ``mdac1_loop`` uses the
 sparse solver (commit 8e5b42c). The loops bench still uses KLU, because it
 simulates the schematic.
+
+Merged fingers moved residues at the converter's tolerance
+----------------------------------------------------------
+
+Merging the parallel identical MOS of the converter's netlists into ``m=``
+instances (2,366 to 2,024 instances, the same 2,656 devices) cut a
+10-period run at tt from 226 to 202 CPU-s side by side, but stage one's
+settled residue moved by up to 0.62 mV and stage two's by 0.89 mV, and
+decisions of stages three to six flipped (scratch copies of the converter
+deck before and after commit 6426a8b, outputs read at the same instants).
+The merge changes the order of the equations, and at ``reltol`` 1e-3 that
+moves the accepted time points. At ``reltol`` 1e-4 the same two decks agreed
+within 0.016 mV on stage one and 0.064 mV on every stage over five periods,
+with every decision the same, so the merge is exact and the scatter is the
+solver's. Compare a change of the netlist at ``reltol`` 1e-4, never at the
+converter's own setting.
+
+KLU failed the loop benches from good hints
+-------------------------------------------
+
+The loop hints now carry a temperature term (``benches/loop_harness.inc``),
+and at ss_cold, 27 C every hint lay within 15 mV of the sparse solver's
+operating point. Under KLU the ``loops`` bench still failed dynamic and
+true gmin stepping and source stepping, and its transient operating point
+left stage two's output common mode 281 mV from VCM, which the bench
+rejected. The same happened without the reload that sets the hints'
+temperature (scratch operating-point runs of commit 6426a8b). So KLU's
+failure comes from the extracted stage's matrix, not from the hints, and
+both loop benches stay on the sparse solver.
