@@ -24,6 +24,8 @@ test merge-1 {four inverter fingers a side become two instances with m=4} -body 
     set text [read $channel]
     close $channel
     list [dict get $counts before] [dict get $counts after] [devices $text]
+} -cleanup {
+    file delete $output
 } -result {10 4 {{X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u m=4} {X2 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u m=4} {X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u} {X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u}}}
 
 test merge-2 {drain and source swapped with their junctions merge} -body {
