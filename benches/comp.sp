@@ -48,7 +48,9 @@ XPL ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vddc 0 phase_load_comp
 * and 13 to 17 go on at VCM + 50 mV (15.5 mV each). Decisions 18 to 20 step
 * the input to 50 mV below, 5 mV above and 5 mV below the trip point at VCM
 * for the delay. Decisions 21 and 22 sit 450 mV above it and 23 sits 450 mV
-* below it, where one side of the preamplifier carries no current.
+* below it, where one side of the preamplifier carries no current. Decisions
+* 24 and 25 sit 1.05 V either side, the largest overdrive that an outer flash
+* comparator sees, for the device voltages.
 VWIN win 0 PULSE(0 1 {period/2+20n} 1n 1n {window-1n} {period})
 BSIZEX sizex 0 V = (floor(time/{period} - 0.5) < 1) ? 0 :
 + (floor(time/{period} - 0.5) < 8) ? 0.032*pow(0.5, floor(time/{period} - 0.5) - 1) : 0
@@ -72,7 +74,9 @@ VSTEP step 0 PWL(0 0 {17.5*period+20n} 0 {17.5*period+21n} -0.05
 + {18.5*period+20n} -0.05 {18.5*period+21n} 0.005
 + {19.5*period+20n} 0.005 {19.5*period+21n} -0.005
 + {20.5*period+20n} -0.005 {20.5*period+21n} 0.45
-+ {22.5*period+20n} 0.45 {22.5*period+21n} -0.45)
++ {22.5*period+20n} 0.45 {22.5*period+21n} -0.45
++ {23.5*period+20n} -0.45 {23.5*period+21n} 1.05
++ {24.5*period+20n} 1.05 {24.5*period+21n} -1.05)
 
 * differential input through 50 ohm a side
 BIP ip 0 V = v(cm) + 0.5*({xstart} + v(x) + v(side)*v(y) + v(step))
@@ -96,6 +100,7 @@ VMM mm 0 {MC_MM_SWITCH}
 
 .control
 save v(outp) v(outn) v(rdy) v(t10) v(t6) v(x) v(y) i(vdd) v(vdda) v(xdut.pa) v(xdut.pb) v(ph1eb)
+save v(vcm) v(xdut.ptail) v(xdut.gp) v(xdut.gn) v(xdut.tail) v(xdut.da) v(xdut.db) v(xdut.xa) v(xdut.xb)
 let vmid = 0.5*@vdd[dc]
 let vhigh = 0.9*@vdd[dc]
 let strobe_low = 0.1*@vcg[dc]
@@ -107,10 +112,13 @@ if sample gt 0.5
   let stop = tmid + 5n
   echo "mismatch sample: 8 decisions at 10 MHz"
 else
-  let stop = 23.5*period + 15n
-  echo "search run: 24 decisions at 10 MHz"
+  let stop = 25.5*period + 15n
+  echo "search run: 26 decisions at 10 MHz"
 end
 tran 5n $&stop
+
+* write the node voltages of the preamplifier and latch devices
+wrdata comp_devices.txt v(vdda) v(vcm) v(ph1eb) v(xdut.ptail) v(xdut.pa) v(xdut.pb) v(xdut.gp) v(xdut.gn) v(xdut.tail) v(xdut.da) v(xdut.db) v(xdut.xa) v(xdut.xb)
 
 * read the trip point at VCM
 * Each search ends within 0.5 mV of its trip point. A search that ran to the

@@ -42,15 +42,13 @@ Cwgn gn VSSA 1f
 * the two thresholds and moves with the input common mode, so the trip point
 * followed the common mode. Behind the preamplifier both sides see the same
 * impedance at the trip point.
-* The loads are resistors, because the latch pair's tail rises to near VDDA
-* at every reset and pumps both outputs up through the pair's gate
-* capacitance. Diode loads only pull up, so a pumped output floated above
-* VDDA, followed the tail down at the strobe and inverted decisions with
-* overdrive of hundreds of millivolts at ff_hot. A resistor pulls the output
-* back either way, within about 15 ns.
+* The loads are resistors, because diode loads only pull up. A pumped output
+* then floated above VDDA, followed the tail down at the strobe and inverted
+* decisions with overdrive of hundreds of millivolts at ff_hot. A resistor
+* pulls the output back either way, within about 15 ns.
 * The tail, biased from VCM at l = 16, draws about 0.9 uA at tt. The 600 kohm
-* loads (xhigh_po, 2.5 kohm a square, 234 squares) drop about 0.26 V at every
-* corner, because the current and the sheet resistance move in opposite
+* loads (xhigh_po, 2.5 kohm a square, 234 squares) drop about 0.26 V of it at
+* every corner, because the current and the sheet resistance move in opposite
 * directions, and give a gain near 7 with a time constant under 10 ns. The
 * 4/1 pair holds the preamplifier's own offset sigma near 5 mV.
 XPT ptail VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.05 l=16 ad=0.3 as=0.3 pd=2.62 ps=2.62
@@ -59,15 +57,29 @@ XP2 pb gn ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XP3 VDDA pa VSSA sky130_fd_pr__res_xhigh_po_0p35 l=82
 XP4 VDDA pb VSSA sky130_fd_pr__res_xhigh_po_0p35 l=82
 
+* output bleeders
+* Each output sinks about 0.35 uA of its own, so the side that carries none
+* of the tail current still sits about 0.2 V below VDDA. Without them that
+* output rests at VDDA, and the hold phase's input step and the strobe lift it
+* past the 1.95 V that the latch pair's gates allow at 1.9 V.
+XB1 pa VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XB2 pb VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* reset charge neutralisers
+* When CLK falls the latch's drains and tail rise under the input pair's
+* channel, which pumped the preamplifier outputs 0.7 V over VDDA at every
+* reset. Each output also gates a device of half the pair's width whose
+* source and drain sit on CLK, so it takes up the opposite charge on the same
+* edge, and gives it back at the strobe as the pair's channel forms again.
+XN1 CLK pb CLK VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 CLK pa CLK VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * tail switch
 XMT tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
 * The preamplifier inverts, so each side takes the other side's output.
-* Half the width of a 4/0.3 pair halves the gate capacitance that pumps the
-* preamplifier outputs at reset, to at most 0.8 V over VDDA for a few
-* nanoseconds at ff_hot. A 2/0.15 pair pumped less but raised the offset's
-* 3 sigma to 31 mV at ff_hot.
+* A 2/0.15 pair raised the offset's 3 sigma to 31 mV at ff_hot.
 XM1 da pb tail VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2 db pa tail VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
