@@ -521,3 +521,25 @@ so no element was at fault. With ngspice's default sparse solver it
 converged and gave 86.8 deg of phase margin, so ``mdac1_loop`` uses the
 sparse solver (commit 8e5b42c). The loops bench still uses KLU, because it
 simulates the schematic.
+
+Comparator reset pump over the device range
+-------------------------------------------
+
+When CLK falls, the latch's drains and tail rise under the input pair's
+channel, whose charge pumped the preamplifier outputs to 2.49 V at tt and
+2.75 V at ff_hot (``comp_device_v`` on the cut of commit 7f7ec72). A device
+of half the input pair's width on each output, with its source and drain on
+CLK, now takes up the opposite charge on the same edge, and bleeders of about
+0.35 uA keep the output that carries no tail current 0.2 V below VDDA
+(commit 908b563). The preamplifier and latch pair then stay under 1.67 V at
+ff_hot, and the row gives 1.926 V at tt and 1.814 V at ss_cold.
+
+Two faults remain. At ff_hot the latch node that was high overshoots VDDA by
+about 0.13 V at each reset, so the reset switches see 2.03 V from gate to
+drain. The cut of commit 7f7ec72 has the same overshoot, and wider reset
+switches or neutralisers on the latch nodes moved it by 20 to 30 mV only
+(scratch runs). The neutralisers' own mismatch also acts on the latch pair
+at the strobe, undivided by the preamplifier's gain. The offset's mean and
+3 sigma over 20 samples went from -22.4 to -31.1 mV at tt and from -25.0 to
+-40.9 mV at ff_hot, and to -47.8 mV at ff_hot without the bleeders
+(comparator mismatch runs).
