@@ -27,6 +27,7 @@ set devices {
     {XM10 xb clk vdda}
     {XM11 da clk vdda}
     {XM12 db clk vdda}
+    {XM13 xa clk xb}
 }
 
 if {![info exists env(SIGNOFF_DIR)]} {

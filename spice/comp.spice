@@ -64,6 +64,8 @@ XP4 VDDA pb VSSA sky130_fd_pr__res_xhigh_po_0p35 l=82
 * past the 1.95 V that the latch pair's gates allow at 1.9 V.
 XB1 pa VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XB2 pb VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.4 ps=1.4
+Cwpa pa VSSA 3f
+Cwpb pb VSSA 3f
 
 * reset charge neutralisers
 * When CLK falls the latch's drains and tail rise under the input pair's
@@ -94,6 +96,15 @@ XM9 xa CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XM10 xb CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM11 da CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM12 db CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reset equaliser
+* At reset the latch node that was low rose through the reset switch and
+* lifted the high node about 0.13 V over VDDA through the gate-drain
+* capacitance of the cross-coupled pair that it gates (M6 and M8), which
+* put 2.03 V on the reset switches at ff_hot. Shorting the two nodes as CLK
+* falls lets them rise to VDDA together. A wider device kicks both nodes
+* further at the strobe and below ground at reset.
+XM13 xa CLK xb VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * buffer the latch nodes
 * The latch nodes drive only two inverters, so their load does not depend
