@@ -469,9 +469,9 @@ the kit's models and the runs on record.
    * - R11
      - The preamplifier outputs have no wire estimate.
      - minor
-     - *Open.* The estimate (about 3 fF a side) went with the withdrawn cut
-       of R8.
-     - None.
+     - Fixed. Each output carries 3 fF. The estimate first went with the
+       withdrawn cut of R8 and came back with the reset equaliser.
+     - ``comp`` bench; converter runs (not repeated with the estimate).
    * - R12
      - No bench measures the outer flash comparators' recovery from
        saturation while stage six's residue arrives. The estimated error is

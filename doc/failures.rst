@@ -543,3 +543,75 @@ at the strobe, undivided by the preamplifier's gain. The offset's mean and
 3 sigma over 20 samples went from -22.4 to -31.1 mV at tt and from -25.0 to
 -40.9 mV at ff_hot, and to -47.8 mV at ff_hot without the bleeders
 (comparator mismatch runs).
+
+Comparator latch node over VDDA at reset
+----------------------------------------
+
+The 2.03 V that ``comp_device_v`` read at ff_hot was the reset switch of the
+latch node that had been high, from gate to drain. When CLK falls, the node
+that was low (with ``da`` and ``db`` under it) rises by 1.9 V in about
+0.1 ns through its own reset switch, and it gates the other side's
+cross-coupled pair (M6 and M8, or M5 and M7). Their gate-drain capacitance
+lifted the high node from 1.88 V to 2.03 V while its 0.5 um reset switch
+held it to VDDA only slowly. Wider reset switches only shortened the
+excursion, because the lift comes at the same rate as the switch's own
+pull.
+
+A 0.42/0.15 PMOS between ``xa`` and ``xb``, gated by CLK, now shorts the two
+nodes as the reset starts, so the high node first falls to about 1.65 V and
+both rise to VDDA together (commit 3fc7146). The latch nodes then stay
+within 17 mV of VDDA during reset at ff_hot, against 130 mV before. Wider
+equalisers did worse: at 1 and 1.5 um the device's own CLK edge kicked both
+nodes 186 and 229 mV over VDDA at the strobe and 38 and 43 mV below ground
+at reset (scratch runs at ff_hot). The largest terminal voltage is now the
+drain reset switch's (XM11), as CLK kicks ``da`` about 30 mV below ground,
+and the row reads 1.858 V at tt, 1.779 V at ss_cold and 1.934 V at ff_hot
+with the latch sizes of the next section.
+
+Comparator offset after the reset pump fix
+------------------------------------------
+
+``comp_offset`` at ff_hot went from -25.0 to -40.9 mV when the neutralisers
+and bleeders went in. Over four seeds of 20 samples at ff_hot, the cut of
+commit 7f7ec72 gave -24.8, -37.4, -21.4 and -32.8 mV (sigma 7.1, 11.3, 6.2
+and 9.9 mV) and the cut of commit 908b563 gave -35.6, +30.7, -26.6 and
+-35.2 mV (sigma 11.8, 10.2, 8.6 and 11.1 mV). So most of the rise was the
+draw, and the rest is a sigma about 18% higher over the four seeds, close
+to what 80 samples can resolve.
+
+Runs with one group's mismatch switched off (the kit's mismatch term
+divides by the square root of the instance's ``mult``, so ``mult=1e12``
+on a scratch copy removes that group's draw and keeps every other draw) at
+ff_hot, seed 1, with the reset equaliser in place gave these sigmas:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch switched off
+     - Sigma (mV)
+     - Mean and 3 sigma (mV)
+   * - none
+     - 11.4
+     - -34.9
+   * - neutralisers XN1, XN2
+     - 11.2
+     - -34.2
+   * - bleeders XB1, XB2
+     - 11.5
+     - -35.2
+   * - preamplifier pair XP1, XP2
+     - 10.5
+     - 32.1
+   * - latch input pair XM1, XM2
+     - 9.5
+     - -29.4
+   * - cross-coupled latch XM5 to XM8
+     - 6.5
+     - -21.8
+
+The neutralisers and bleeders add nothing that can be seen. The four
+cross-coupled devices at 1/0.15 carry most of the variance, because their
+mismatch acts on the latch directly and the preamplifier's gain is lowest
+at ff_hot. At 2/0.3 the mean and 3 sigma is -25.2 and -24.6 mV at ff_hot
+(seeds 1 and 2). The delay at ss_cold grows from 0.55 to 0.72 ns and the
+power at tt from 3.94 to 4.26 uW.
