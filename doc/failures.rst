@@ -563,10 +563,13 @@ both rise to VDDA together (commit 3fc7146). The latch nodes then stay
 within 17 mV of VDDA during reset at ff_hot, against 130 mV before. Wider
 equalisers did worse: at 1 and 1.5 um the device's own CLK edge kicked both
 nodes 186 and 229 mV over VDDA at the strobe and 38 and 43 mV below ground
-at reset (scratch runs at ff_hot). The largest terminal voltage is now the
-drain reset switch's (XM11), as CLK kicks ``da`` about 30 mV below ground,
-and the row reads 1.858 V at tt, 1.779 V at ss_cold and 1.934 V at ff_hot
-with the latch sizes of the next section.
+at reset (scratch runs at ff_hot). With the 1/0.15 latch the largest
+terminal voltage became the drain reset switch's (XM11, 1.932 V at ff_hot),
+as CLK kicks ``da`` about 30 mV below ground. With the 2/0.3 latch of the
+next section the high node again rises about 34 mV over VDDA at reset, and
+the row reads 1.858 V at tt and 1.779 V at ss_cold (XM11, drain to source)
+and 1.934 V at ff_hot (XM10, gate to drain). The 20 mismatch samples at
+ff_hot reach 1.939 V, so the margin there is about 11 mV.
 
 Comparator offset after the reset pump fix
 ------------------------------------------
