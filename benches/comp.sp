@@ -29,7 +29,7 @@ RCM vcm_s vcm 20
 XL refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 
 * clock generator phases at 10 MHz
-* The strobe (PH1EB) rises 2.17 ns after the half period.
+* The strobe (PH1EB) rises 2.16 ns after the half period.
 * VCG sets the level that the edges are timed against.
 VCG vcg_s 0 {supply}
 RCG vcg_s vddc 0.5

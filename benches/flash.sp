@@ -29,7 +29,7 @@ RCM vcm_s vcm 20
 XL refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 
 * clock generator phases at 10 MHz
-* FS rises 1.15 ns after the half period, while PH1 still holds the
+* FS rises 0.93 ns after the half period, while PH1 still holds the
 * comparators on the input.
 * VCG sets the level that the edges are timed against.
 VCG vcg_s 0 {supply}

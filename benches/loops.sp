@@ -204,7 +204,8 @@ IOP6 0 out6bp dc 0 ac 0
 ION6 0 out6bn dc 0 ac 0
 
 * VCMI buffer, copies a and b
-* Each VCMI carries 1.6 pF for the summing nodes of the three stages that sample at once.
+* Each VCMI carries 1.6 pF for the summing nodes of the three stages that sample at once
+* and 0.17 pF for the wire that runs the length of the pipeline.
 XREFva refpva refnva vcmva vcmiva ibva_1 ibva_2 ibva_3 ibva_4 ibva_5 ibva_6
 + tva_1 tva_2 tva_3 tva_4 tva_5 tva_6 tva_7 tva_8 tva_9 tva_10 tva_11 tva_12 tva_13 tva_14 tva_15 vdda 0 bench_references
 RIBva_1 ibva_1 vdda 10k
@@ -213,7 +214,7 @@ RIBva_3 ibva_3 vdda 10k
 RIBva_4 ibva_4 vdda 10k
 RIBva_5 ibva_5 vdda 10k
 RIBva_6 ibva_6 vdda 10k
-XCSUMva vcmiva 0 sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+XCSUMva vcmiva 0 sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
 XREFvb refpvb refnvb vcmvb vcmivb ibvb_1 ibvb_2 ibvb_3 ibvb_4 ibvb_5 ibvb_6
 + tvb_1 tvb_2 tvb_3 tvb_4 tvb_5 tvb_6 tvb_7 tvb_8 tvb_9 tvb_10 tvb_11 tvb_12 tvb_13 tvb_14 tvb_15 vdda 0 bench_references
 RIBvb_1 ibvb_1 vdda 10k
@@ -222,7 +223,7 @@ RIBvb_3 ibvb_3 vdda 10k
 RIBvb_4 ibvb_4 vdda 10k
 RIBvb_5 ibvb_5 vdda 10k
 RIBvb_6 ibvb_6 vdda 10k
-XCSUMvb vcmivb 0 sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+XCSUMvb vcmivb 0 sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
 IVX 0 xrefva.xbias.nb dc 0 ac 0
 IVO 0 vcmivb dc 0 ac 0
 
