@@ -31,9 +31,9 @@ XL7b ph2e 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XL8a ph2eb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XL8b ph2eb 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* flash strobe load, seven comparator clock inputs and wiring
-XL9 fs 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XL10 fsb 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* flash strobe load, seven comparator clock inputs and wiring (127 fF)
+XL9 fs 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+XL10 fsb 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 
 .control
 save vsup ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb

@@ -46,11 +46,15 @@ Cwgn gn VSSA 1f
 * then floated above VDDA, followed the tail down at the strobe and inverted
 * decisions with overdrive of hundreds of millivolts at ff_hot. A resistor
 * pulls the output back either way, within about 15 ns.
-* The tail, biased from VCM at l = 16, draws about 0.9 uA at tt. The 600 kohm
-* loads (xhigh_po, 2.5 kohm a square, 234 squares) drop about 0.26 V of it at
-* every corner, because the current and the sheet resistance move in opposite
-* directions, and give a gain near 7 with a time constant under 10 ns. The
-* 4/1 pair holds the preamplifier's own offset sigma near 5 mV.
+* The tail, biased from VCM at l = 16, draws about 0.9 uA at tt. The 470 kohm
+* loads (xhigh_po, about 2 kohm a square, 234 squares) drop about 0.2 V of it
+* at every corner, because the current and the sheet resistance move in
+* opposite directions, and give a gain near 7. The neutralisers and the wire
+* estimate put about 17 fF on each output, so the time constant is about 8 ns
+* at tt and 8.5 ns at ss_cold. The kit's xhigh_po model loses its temperature
+* coefficient in ngspice, so the loads are simulated about 12% low at -40 C
+* and 7% high at 85 C. The 4/1 pair holds the preamplifier's own offset sigma
+* near 5 mV.
 XPT ptail VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.05 l=16 ad=0.3 as=0.3 pd=2.62 ps=2.62
 XP1 pa gp ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 pb gn ptail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -59,7 +63,7 @@ XP4 VDDA pb VSSA sky130_fd_pr__res_xhigh_po_0p35 l=82
 
 * output bleeders
 * Each output sinks about 0.35 uA of its own, so the side that carries none
-* of the tail current still sits about 0.2 V below VDDA. Without them that
+* of the tail current still sits about 0.16 V below VDDA. Without them that
 * output rests at VDDA, and the hold phase's input step and the strobe lift it
 * past the 1.95 V that the latch pair's gates allow at 1.9 V.
 XB1 pa VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.4 ps=1.4
