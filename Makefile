@@ -4,7 +4,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/scrim_pipe.toml
 CORNERS  := tt ss_cold ff_hot
 
-.PHONY: test tcltest layout signoff converter ripple rtl blocks crossed plots cpu-periods lock clean
+.PHONY: test tcltest layout signoff converter ripple reference rtl blocks crossed plots cpu-periods lock clean
 
 # whole test: measurement code, then sign-off
 test: tcltest signoff
@@ -37,6 +37,17 @@ converter:
 
 ripple:
 	$(SIGNOFF) sim $(CONFIG) supply_ripple --corner tt
+
+# the converter through calibration, at its own tolerance and at reltol 1e-5,
+# compared sample by sample and decision by decision (REFERENCE_PERIODS=12
+# for a short check)
+REFERENCE_PERIODS ?= 52
+REFERENCE_RUNS := build/runs/reference
+reference:
+	SCRIM_PERIODS=$(REFERENCE_PERIODS) SCRIM_REFERENCE=0 $(SIGNOFF) sim $(CONFIG) converter --corner tt --out $(REFERENCE_RUNS)/run & run=$$!; \
+	SCRIM_PERIODS=$(REFERENCE_PERIODS) SCRIM_REFERENCE=1 $(SIGNOFF) sim $(CONFIG) converter --corner tt --out $(REFERENCE_RUNS)/tight & tight=$$!; \
+	wait $$run; wait $$tight
+	tclsh scripts/reference.tcl $(REFERENCE_RUNS)/run/spec/converter/tt $(REFERENCE_RUNS)/tight/spec/converter/tt
 
 rtl:
 	tclsh benches/rtl.tcl

@@ -249,6 +249,47 @@ Open items, unmet rows and parts not built yet are listed in
 `signoff/pending`, which CI prints. Design failures and their fixes are in
 `doc/failures.rst`, and the design review table is `doc/design_review.rst`.
 
+### Strobes and decisions
+
+A StrongARM latch regenerates within about 60 ps of its strobe, and a time
+step that crosses a strobe can resolve it against its drive. The converter
+deck therefore forces time points through a window around every strobe: the
+rise of PH1EB (stages one, three and five), of PH2EB (stages two, four and
+six) and of FS (the flash). Each window runs from 0.3 ns before the strobe's
+10% crossing to 1.2 ns after it, which leaves 0.2 ns each way for supply
+ripple, and a PWL source on a resistor puts a corner (and so a time point)
+every 25 ps through it. Corners every 100 ps lead into each window from the
+clock edge before it, because the clock generator's delay chain, crossed in
+the deck's long steps, moved the strobes by up to 0.26 ns. Before the deck is
+written, `converter.tcl` places the windows from a run of `clkgen` alone at
+the corner's supply and temperature, with the converter's phase loads
+(`phase_load_comp` and one comparator). After the run the bench fails if any
+strobe crossed more than 0.2 ns from its planned instant, or if a planned
+strobe is missing.
+
+The bench then checks every decision of the 19 comparators. It reads the
+preamplifier differential (pb - pa) 10 ps before the strobe's 10% crossing
+and the comparator's OUTP 5 ns after it. OUTP high means that pa is the lower
+side, so the signed margin is the drive for a 1 and its negative for a 0. The
+bench fails if a decision goes against more than 50 mV of drive, or if any
+comparator has fewer or more decisions than the strobes planned for its net.
+It writes every decision to `decisions.txt` and prints:
+
+| Figure | Meaning |
+| --- | --- |
+| `decisions_checked` | decisions checked, all comparators |
+| `decision_margin_mv` | smallest margin of a decision that follows its drive |
+| `decision_worst_mv` | smallest margin of all, negative for a decision against its drive |
+
+`make reference` runs the deck through calibration twice at tt, at its own
+tolerance and at `reltol` 1e-5 (`SCRIM_REFERENCE=1`), and compares them with
+`scripts/reference.tcl`. Every aligned word must give the same value with
+nominal weights, and every decision with more than 50 mV of drive in both
+runs must be the same. Residues move by 0.08 to 0.8 mV between the two
+settings, so decisions with less drive may differ without a fault.
+`REFERENCE_PERIODS` sets the length (52 periods reach the end of
+calibration).
+
 ## Files
 
 | Folder | Contents |
