@@ -521,3 +521,36 @@ so no element was at fault. With ngspice's default sparse solver it
 converged and gave 86.8 deg of phase margin, so ``mdac1_loop`` uses the
 sparse solver (commit 8e5b42c). The loops bench still uses KLU, because it
 simulates the schematic.
+
+Strobes moved 0.26 ns when the deck crossed the clock chain in long steps
+-------------------------------------------------------------------------
+
+The first strobe windows were placed from the clock generator alone at tt
+(PH2EB rising 1.872 ns into the period). In the converter deck PH2EB rose at
+1.616 ns in the first period and 1.700 ns in the others, outside the 0.2 ns
+allowance, while FS and PH1EB moved by about 20 ps (3-period run of the
+windowed deck before commit 0ff4a0c). The deck crosses the delay chain
+between the clock edge and the strobe in steps of up to 2 ns, and the chain's
+delay follows those steps, not the circuit. Corners every 100 ps from the
+clock edge to each window now lead the solver through the chain, and the
+strobes land within 12 ps of the clock generator's own instants (10-period
+runs at tt).
+
+Strobe windows cost three times the converter's CPU
+---------------------------------------------------
+
+Forcing time points through the strobe windows took the converter from
+17.4 to 55.3 CPU-s a period at tt (10-period runs, commit 0ff4a0c against
+7f7ec72), against the 28% that case 29 expected from one time point a
+corner. ngspice cuts the step to a tenth of the corner spacing after every
+permanent breakpoint and restarts at first order, so each PWL corner took
+about 4.8 accepted points (723 points a period in the three windows, 115 in
+the lead-ins, against 67 in the same stretches without windows). Corners
+every 50 ps took 42.4 CPU-s a period at tt and 41.7 at ss_cold. An XSPICE
+``triangle`` oscillator, whose peaks are temporary breakpoints with no step
+cut, took 52.7 CPU-s a period at 25 ps, because every temporary breakpoint
+still restarts the integration at first order and the truncation error then
+holds the steps at 5 to 10 ps through the windows. At these rates a whole
+converter run takes roughly 110 to 120 min, over the 75-minute limit for one
+run. The windows keep the 25 ps corners that removed the inversions, and the
+CPU limit stays open.

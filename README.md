@@ -127,6 +127,18 @@ its residues, and the start-up bench keeps a 3 fC charge tolerance. Where
 the converter's time goes is in `doc/failures.rst`. These are open in
 `signoff/pending`.
 
+The table above predates the strobe windows. The windows tripled the
+converter's CPU a period (`make cpu-periods`, 10-period runs on one core, the
+clock run's 20 to 45 CPU-s left out):
+
+| Corner | Without windows (CPU-s a period) | With windows (CPU-s a period) |
+| --- | --- | --- |
+| tt | 17.4 | 55.3 |
+| ss_cold | 19.0 | 50.7 |
+
+A whole converter run with the windows therefore takes about two hours on one
+core, over the 75-minute limit for one run (`doc/failures.rst`).
+
 ## Using it
 
 You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus
