@@ -107,15 +107,19 @@ puts $init "set xtrtol=7"
 close $init
 
 # strobe windows
-# Time points are forced every 25 ps from 0.3 ns before each strobe's 10%
+# The time step is held at 25 ps or less from 0.3 ns before each strobe's 10%
 # crossing to 1.2 ns after it, because a latch regenerates in about 60 ps and
-# a longer step across a strobe inverted decisions with 0.5 V of drive. The
-# instants come from the clock generator alone at this corner with the
-# converter's phase loads. The windows reach 0.2 ns further each way for
-# supply ripple, and the run fails if a strobe lands outside that. Corners
-# every 100 ps lead into each window from the clock edge before it, because
-# the deck's long steps through the clock generator's delay chain moved PH2EB
-# by up to 0.26 ns.
+# a longer step across a strobe inverted decisions with 0.5 V of drive. A
+# sine on a capacitor, switched on through each window, paces the step by
+# truncation error. PWL corners every 25 ps did the same at three times the
+# CPU, because ngspice restarts at first order with a tenth of the spacing
+# after every corner. The instants come from the clock generator alone at
+# this corner with the converter's phase loads. A strobe may move 0.2 ns
+# either way with supply ripple and still keep 1 ns of window after it, and
+# the run fails if one moves further. The step is held at 100 ps from the
+# clock edge before each
+# window, because the deck's long steps through the clock generator's delay
+# chain moved PH2EB by up to 0.26 ns.
 set window_step 25e-12
 set lead_step 100e-12
 set window_before 0.3e-9
@@ -177,13 +181,13 @@ foreach net $strobe_nets values $columns {
     puts "strobe $net at [join [lmap t [dict get $offsets $net] {format %.3f [expr {$t * 1e9}]}] {, }] ns in the period"
 }
 set strobes [::scrim::strobes::plan $offsets $period $periods $read_after]
-set windows [::scrim::strobes::windows $strobes $window_before $window_after]
-set stretches [lmap window $windows {list {*}$window $window_step}]
-foreach lead_in [::scrim::strobes::lead_ins $windows [expr {$period / 2.0}]] {
-    lappend stretches [list {*}$lead_in $lead_step]
-}
-set window_points [::scrim::strobes::pwl $stretches]
-puts "[llength $strobes] strobes in [llength $windows] windows, [expr {[llength $window_points] / 2}] forced time points"
+set cycle [expr {[llength $clock_phases] * $period}]
+set cycle_windows [::scrim::strobes::windows \
+    [::scrim::strobes::plan $offsets $period [llength $clock_phases] 0] $window_before $window_after]
+set cycle_leads [::scrim::strobes::lead_ins $cycle_windows [expr {$period / 2.0}]]
+set window_pacer [::scrim::strobes::pacer $cycle_windows $cycle $window_step]
+set lead_pacer [::scrim::strobes::pacer $cycle_leads $cycle $lead_step]
+puts "[llength $strobes] strobes, [llength $cycle_windows] windows and [llength $cycle_leads] lead-ins every [format %.0f [expr {$cycle * 1e9}]] ns"
 
 # write the deck
 set supply [expr {$ripple ? "sin($vdd 0.05 2.5meg)" : $vdd}]
@@ -245,9 +249,11 @@ ALOGIC \[$digital_in\] \[$digital_out\] logic
 AOUT \[$digital_out\] \[$analog_out\] from_logic
 .model from_logic dac_bridge out_low=0 out_high=$vddd t_rise=0.2n t_fall=0.2n
 
-* strobe windows, a time point at every corner
-VWIN window 0 pwl([join $window_points])
-RWIN window 0 1k
+* strobe windows and their lead-ins, paced by a sine on a capacitor
+BWIN window 0 V = $window_pacer
+CWIN window 0 1p
+BLEAD lead 0 V = $lead_pacer
+CLEAD lead 0 1p
 
 XDUT vinp vinn vrefp vrefn vcm iref clk
 + cal1 tneg1 force1 fh1 fl1 cal2 tneg2 force2 fh2 fl2 dith

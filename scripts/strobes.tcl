@@ -73,33 +73,6 @@ proc ::scrim::strobes::lead_ins {windows half_period} {
     return $lead_ins
 }
 
-# PWL points with a corner every step through each stretch
-# Stretches are start, end and step. The values alternate, so every point is
-# a corner where ngspice places a time point.
-proc ::scrim::strobes::pwl {stretches} {
-    set points [list 0 0]
-    set value 0
-    set last 0.0
-    foreach stretch [lsort -real -index 0 $stretches] {
-        lassign $stretch start end step
-        if {$step <= 0} {
-            error "step $step must be positive"
-        }
-        if {$start < $last || $end <= $start} {
-            error "stretch at [format %.4g $start] s overlaps the one before it"
-        }
-        set count [expr {int(ceil(($end - $start) / $step - 1e-6))}]
-        for {set i 0} {$i <= $count} {incr i} {
-            set t [format %.6e [expr {min($end, $start + $i * $step)}]]
-            if {$t <= [lindex $points end-1]} continue
-            set value [expr {1 - $value}]
-            lappend points $t $value
-        }
-        set last $end
-    }
-    return $points
-}
-
 # planned strobes that the run missed, and crossings outside their windows
 # Each crossing is matched to the nearest planned strobe of its net, and it
 # must lie within the ripple allowance of that strobe.
@@ -142,4 +115,33 @@ proc ::scrim::strobes::verify {strobes found allowance} {
         }
     }
     return $problems
+}
+
+# B-source expression that paces the time step through stretches of a cycle
+# A sine on a capacitor holds ngspice's time step near a fixed fraction of its
+# own period wherever the sine is switched on, by truncation error alone, so
+# the solver is never cut back to first order as it is after every PWL corner.
+# Each stretch gets a flat-topped bump that repeats with the cycle. About 5.7
+# points a period of the sine at the deck's tolerances give a largest step of
+# 0.175 / frequency.
+proc ::scrim::strobes::pacer {stretches cycle step} {
+    if {$step <= 0 || $cycle <= 0} {
+        error "step $step and cycle $cycle must be positive"
+    }
+    if {![llength $stretches]} {
+        error "no stretches to pace"
+    }
+    set phase [format "(time-%.6e*floor(time/%.6e))" $cycle $cycle]
+    set bumps {}
+    foreach stretch $stretches {
+        lassign $stretch start end
+        if {$end <= $start || $start < 0 || $end > $cycle} {
+            error "stretch [format %.4g $start] to [format %.4g $end] s does not fit the cycle"
+        }
+        set middle [format %.6e [expr {($start + $end) / 2.0}]]
+        set half [format %.6e [expr {($end - $start) / 2.0 + 0.05e-9}]]
+        lappend bumps "exp(-pow(($phase-$middle)*($phase-$middle)/($half*$half),8))"
+    }
+    set frequency [format %.6e [expr {0.175 / $step}]]
+    return "sin(6.2831853*$frequency*time)*([join $bumps +])"
 }

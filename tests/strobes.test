@@ -41,19 +41,39 @@ test lead-ins-2 {a lead-in never reaches back into the window before it} -body {
     lmap lead_in $lead_ins {lmap t $lead_in {format %.1f [expr {$t * 1e9}]}}
 } -result {{0.0 49.5} {50.5 51.0}}
 
-test pwl-1 {a corner every step, alternating, from time zero} -body {
-    set points [::scrim::strobes::pwl {{1e-9 1.1e-9 25e-12}}]
-    list [llength $points] [lrange $points 0 5] [lindex $points end-1]
-} -result {12 {0 0 1.000000e-09 1 1.025000e-09 0} 1.100000e-09}
+# evaluate a pacer expression at one instant, as ngspice would
+proc pace {expression t} {
+    expr [string map [list time $t] $expression]
+}
 
-test pwl-2 {a lead-in and its window share their corner once} -body {
-    set points [::scrim::strobes::pwl {{1.05e-9 1.1e-9 25e-12} {1e-9 1.05e-9 50e-12}}]
-    lrange $points 2 end
-} -result {1.000000e-09 1 1.050000e-09 0 1.075000e-09 1 1.100000e-09 0}
+test pacer-1 {inside a stretch the pacer is the sine itself} -body {
+    set expression [::scrim::strobes::pacer {{1e-9 2e-9}} 100e-9 25e-12]
+    set t 1.53e-9
+    format %.6f [expr {[pace $expression $t] - sin(6.2831853 * 7e9 * $t)}]
+} -result 0.000000
 
-test pwl-3 {overlapping stretches fail} -body {
-    ::scrim::strobes::pwl {{1e-9 2e-9 25e-12} {1.5e-9 3e-9 25e-12}}
-} -returnCodes error -match glob -result {*overlaps*}
+test pacer-2 {outside every stretch the pacer is off} -body {
+    set expression [::scrim::strobes::pacer {{1e-9 2e-9} {50e-9 51e-9}} 100e-9 25e-12]
+    expr {abs([pace $expression 20e-9]) < 1e-12 && abs([pace $expression 2.3e-9]) < 1e-6}
+} -result 1
+
+test pacer-3 {the stretches repeat with the cycle} -body {
+    set expression [::scrim::strobes::pacer {{1e-9 2e-9}} 400e-9 25e-12]
+    set bump [lmap t {1.61e-9 401.61e-9} {expr {[pace $expression $t] / sin(6.2831853 * 7e9 * $t)}}]
+    list [format %.6f [lindex $bump 0]] [format %.6f [lindex $bump 1]] \
+        [expr {abs([pace $expression 101.61e-9]) < 1e-12}]
+} -result {1.000000 1.000000 1}
+
+test pacer-4 {the sine's frequency follows the step} -body {
+    list [regexp {6.2831853\*7.000000e\+09\*time} [::scrim::strobes::pacer {{1e-9 2e-9}} 100e-9 25e-12]] \
+        [regexp {6.2831853\*1.750000e\+09\*time} [::scrim::strobes::pacer {{1e-9 2e-9}} 100e-9 100e-12]]
+} -result {1 1}
+
+test pacer-5 {a stretch past the cycle, no stretch or no step fails} -body {
+    list [catch {::scrim::strobes::pacer {{99e-9 101e-9}} 100e-9 25e-12}] \
+        [catch {::scrim::strobes::pacer {} 100e-9 25e-12}] \
+        [catch {::scrim::strobes::pacer {{1e-9 2e-9}} 100e-9 0}]
+} -result {1 1 1}
 
 test verify-1 {strobes inside their allowance pass} -body {
     set strobes {{fs 51e-9} {fs 151e-9}}
