@@ -117,9 +117,8 @@ close $init
 # this corner with the converter's phase loads. A strobe may move 0.2 ns
 # either way with supply ripple and still keep 1 ns of window after it, and
 # the run fails if one moves further. The step is held at 100 ps from the
-# clock edge before each
-# window, because the deck's long steps through the clock generator's delay
-# chain moved PH2EB by up to 0.26 ns.
+# clock edge before each window, because the deck's long steps through the
+# clock generator's delay chain moved PH2EB by up to 0.26 ns.
 set window_step 25e-12
 set lead_step 100e-12
 set window_before 0.3e-9
