@@ -184,8 +184,9 @@ set cycle [expr {[llength $clock_phases] * $period}]
 set cycle_windows [::scrim::strobes::windows \
     [::scrim::strobes::plan $offsets $period [llength $clock_phases] 0] $window_before $window_after]
 set cycle_leads [::scrim::strobes::lead_ins $cycle_windows [expr {$period / 2.0}]]
-set window_pacer [::scrim::strobes::pacer $cycle_windows $cycle $window_step]
-set lead_pacer [::scrim::strobes::pacer $cycle_leads $cycle $lead_step]
+set pace [expr {$reference ? 0.055 : 0.175}]
+set window_pacer [::scrim::strobes::pacer $cycle_windows $cycle $window_step $pace]
+set lead_pacer [::scrim::strobes::pacer $cycle_leads $cycle $lead_step $pace]
 puts "[llength $strobes] strobes, [llength $cycle_windows] windows and [llength $cycle_leads] lead-ins every [format %.0f [expr {$cycle * 1e9}]] ns"
 
 # write the deck

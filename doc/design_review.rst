@@ -443,13 +443,12 @@ the kit's models and the runs on record.
        from drain to source and up to 2.36 V from drain to gate in the outer
        flash comparators, beyond the devices' 1.95 V range.
      - moderate
-     - *Open.* A 2 x 2 um MIM and a 3 fF wire estimate on each output held
-       the pump to 0.15 V over VDDA, but the converter's stage decisions then
-       came out wrong (1.05 dB at tt). With ``reltol`` at 1e-4 and no bypass
-       the same decisions were right, so the converter deck's solver
-       settings cannot follow that latch. The cut was withdrawn until they
-       can (see ``doc/failures.rst``).
-     - Scratch runs only. No row bounds the peak during reset.
+     - Fixed at its cause (cases 23 and 33). Neutralisers on CLK take up the
+       latch pair's channel charge, and the preamplifier and latch pairs now
+       stay under 1.67 V. A MIM on each output had held the pump to 0.15 V,
+       but the converter deck then inverted decisions, which the strobe
+       windows of case 22 now prevent.
+     - ``comp_device_v`` at every corner.
    * - R9
      - ``comp_overdrive`` passes the diode-loaded cut at every corner, so it
        does not show the fault that P5 found.

@@ -121,10 +121,10 @@ proc ::scrim::strobes::verify {strobes found allowance} {
 # A sine on a capacitor holds ngspice's time step near a fixed fraction of its
 # own period wherever the sine is switched on, by truncation error alone, so
 # the solver is never cut back to first order as it is after every PWL corner.
-# Each stretch gets a flat-topped bump that repeats with the cycle. About 5.7
-# points a period of the sine at the deck's tolerances give a largest step of
-# 0.175 / frequency.
-proc ::scrim::strobes::pacer {stretches cycle step} {
+# Each stretch gets a flat-topped bump that repeats with the cycle. The
+# largest step is about 0.175 / frequency at reltol 1e-3 and 0.055 / frequency
+# at 1e-5, which the caller gives as the fraction.
+proc ::scrim::strobes::pacer {stretches cycle step {fraction 0.175}} {
     if {$step <= 0 || $cycle <= 0} {
         error "step $step and cycle $cycle must be positive"
     }
@@ -142,6 +142,6 @@ proc ::scrim::strobes::pacer {stretches cycle step} {
         set half [format %.6e [expr {($end - $start) / 2.0 + 0.05e-9}]]
         lappend bumps "exp(-pow(($phase-$middle)*($phase-$middle)/($half*$half),8))"
     }
-    set frequency [format %.6e [expr {0.175 / $step}]]
+    set frequency [format %.6e [expr {$fraction / $step}]]
     return "sin(6.2831853*$frequency*time)*([join $bumps +])"
 }

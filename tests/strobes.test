@@ -66,8 +66,9 @@ test pacer-3 {the stretches repeat with the cycle} -body {
 
 test pacer-4 {the sine's frequency follows the step} -body {
     list [regexp {6.2831853\*7.000000e\+09\*time} [::scrim::strobes::pacer {{1e-9 2e-9}} 100e-9 25e-12]] \
-        [regexp {6.2831853\*1.750000e\+09\*time} [::scrim::strobes::pacer {{1e-9 2e-9}} 100e-9 100e-12]]
-} -result {1 1}
+        [regexp {6.2831853\*1.750000e\+09\*time} [::scrim::strobes::pacer {{1e-9 2e-9}} 100e-9 100e-12]] \
+        [regexp {6.2831853\*2.200000e\+09\*time} [::scrim::strobes::pacer {{1e-9 2e-9}} 100e-9 25e-12 0.055]]
+} -result {1 1 1}
 
 test pacer-5 {a stretch past the cycle, no stretch or no step fails} -body {
     list [catch {::scrim::strobes::pacer {{99e-9 101e-9}} 100e-9 25e-12}] \
