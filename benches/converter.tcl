@@ -278,8 +278,8 @@ wrdata strobes.txt [join [lmap net $strobe_nets {string cat v(xdut.$net)}]]
     lassign $comparator path net outp
     string cat "wrdata comparator_$name.txt v($path.pa) v($path.pb) v($outp)"
 }] \n]
-[expr {$timing_only ? "" : "meas tran test_start when v(cal2)=[expr {$vddd / 2.0}] rise=1"}]"
-foreach k [expr {$timing_only ? {} : $stages}] {
+[expr {$timing_only || $reference ? "" : "meas tran test_start when v(cal2)=[expr {$vddd / 2.0}] rise=1"}]"
+foreach k [expr {$timing_only || $reference ? {} : $stages}] {
     puts $deck "let common$k = (v(xdut.s${k}p) + v(xdut.s${k}n)) / 2"
     puts $deck "meas tran cm$k avg common$k from=\{test_start-100n\} to=test_start"
     puts $deck "echo \"stage_cm $k \$&cm$k\""
