@@ -46,7 +46,7 @@ REFERENCE_RUNS := build/runs/reference
 reference:
 	SCRIM_PERIODS=$(REFERENCE_PERIODS) SCRIM_REFERENCE=0 $(SIGNOFF) sim $(CONFIG) converter --corner tt --out $(REFERENCE_RUNS)/run & run=$$!; \
 	SCRIM_PERIODS=$(REFERENCE_PERIODS) SCRIM_REFERENCE=1 $(SIGNOFF) sim $(CONFIG) converter --corner tt --out $(REFERENCE_RUNS)/tight & tight=$$!; \
-	wait $$run; wait $$tight
+	wait $$run; status=$$?; wait $$tight || status=1; exit $$status
 	tclsh scripts/reference.tcl $(REFERENCE_RUNS)/run/spec/converter/tt $(REFERENCE_RUNS)/tight/spec/converter/tt
 
 rtl:
