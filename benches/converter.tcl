@@ -383,7 +383,7 @@ if {$timing_only} {
     exit 0
 }
 if {$reference} {
-    puts "reference run done: compare its trace.txt and decisions.txt with scripts/compare_runs.tcl"
+    puts "reference run done: compare it with another run through scripts/reference.tcl"
     exit 0
 }
 
