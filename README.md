@@ -300,7 +300,10 @@ nominal weights, and every decision with more than 50 mV of drive in both
 runs must be the same. Residues move by 0.08 to 0.8 mV between the two
 settings, so decisions with less drive may differ without a fault.
 `REFERENCE_PERIODS` sets the length (52 periods reach the end of
-calibration).
+calibration, which asserts CALDONE on sample 46 at tt). The tight run takes
+about 130 CPU-s a period, so the whole reference takes about two hours on
+one core. A 10-period pair gave the same values for all 4 aligned words and
+the same decision in all 179 with more than 50 mV of drive in both runs.
 
 ## Files
 
