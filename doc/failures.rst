@@ -481,6 +481,15 @@ ripple, but a 1 ns cap does not remove the loss, and whether the comparator
 or the solver is at fault is still open. Runs at 0.5 and 0.2 ns did not
 finish here.
 
+The third attempt kept the 2 ns cap and forced time points every 25 ps
+through a window around every strobe. A 24-period supply-ripple run then
+checked 456 decisions of the 19 comparators and found none against its
+drive (437 of them with more than 50 mV of drive, 143 flash decisions with
+more than 300 mV). The worst was a flash decision 0.54 mV against its drive
+(``SCRIM_PERIODS=24`` run of commit 0ff4a0c). So the inversions were the
+solver's step across the strobe. The whole supply-ripple run with the
+windows is still to be made.
+
 Comparator benches on the clock generator cost 76 CPU-min
 ----------------------------------------------------------
 
