@@ -690,5 +690,17 @@ cut, took 52.7 CPU-s a period at 25 ps, because every temporary breakpoint
 still restarts the integration at first order and the truncation error then
 holds the steps at 5 to 10 ps through the windows. At these rates a whole
 converter run takes roughly 110 to 120 min, over the 75-minute limit for one
-run. The windows keep the 25 ps corners that removed the inversions, and the
-CPU limit stays open.
+run.
+
+The fix paces the step without any breakpoint. A behavioural source drives a
+1 pF capacitor with a sine that is switched on through each window by a
+flat-topped bump of the time within the period, and the capacitor's
+truncation error alone holds the step near a fixed fraction of the sine's
+period, with no restart. At 7 GHz the largest step was 26 ps and the mean
+19 ps in a standalone deck, whatever the sine's amplitude, and a 6-period
+converter run at tt took 386 points a period (208 in the windows) against 966
+with the PWL corners, and 28.5 against 41.5 CPU-s a period, with every strobe
+inside its window and every decision checked (scratch runs of commit
+190574b, side by side on a loaded machine). The step follows ``reltol`` too,
+so the reference run at 1e-5 uses 2.2 GHz, which gave the same 26 ps largest
+step there.

@@ -265,19 +265,22 @@ Open items, unmet rows and parts not built yet are listed in
 
 A StrongARM latch regenerates within about 60 ps of its strobe, and a time
 step that crosses a strobe can resolve it against its drive. The converter
-deck therefore forces time points through a window around every strobe: the
-rise of PH1EB (stages one, three and five), of PH2EB (stages two, four and
-six) and of FS (the flash). Each window runs from 0.3 ns before the strobe's
-10% crossing to 1.2 ns after it, which leaves 0.2 ns each way for supply
-ripple, and a PWL source on a resistor puts a corner (and so a time point)
-every 25 ps through it. Corners every 100 ps lead into each window from the
-clock edge before it, because the clock generator's delay chain, crossed in
-the deck's long steps, moved the strobes by up to 0.26 ns. Before the deck is
-written, `converter.tcl` places the windows from a run of `clkgen` alone at
-the corner's supply and temperature, with the converter's phase loads
-(`phase_load_comp` and one comparator). After the run the bench fails if any
-strobe crossed more than 0.2 ns from its planned instant, or if a planned
-strobe is missing.
+deck therefore holds its time step at 25 ps or less through a window around
+every strobe: the rise of PH1EB (stages one, three and five), of PH2EB
+(stages two, four and six) and of FS (the flash). Each window runs from
+0.3 ns before the strobe's 10% crossing to 1.2 ns after it, so a strobe that
+moves 0.2 ns with supply ripple still has 1 ns of window after it. A sine on
+a 1 pF capacitor, switched on through each window by a behavioural source,
+paces the step by truncation error alone. PWL corners every 25 ps, tried
+first, cost three times the CPU, because ngspice restarts at first order with
+a tenth of the spacing after every corner. The step is held at 100 ps from
+the clock edge before each window, because the clock generator's delay chain,
+crossed in the deck's long steps, moved the strobes by up to 0.26 ns. Before
+the deck is written, `converter.tcl` places the windows from a run of
+`clkgen` alone at the corner's supply and temperature, with the converter's
+phase loads (`phase_load_comp` and one comparator), and from four periods of
+it under supply ripple. After the run the bench fails if any strobe crossed
+more than 0.2 ns from its planned instant, or if a planned strobe is missing.
 
 The bench then checks every decision of the 19 comparators. It reads the
 preamplifier differential (pb - pa) 10 ps before the strobe's 10% crossing
