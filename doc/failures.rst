@@ -700,7 +700,8 @@ period, with no restart. At 7 GHz the largest step was 26 ps and the mean
 19 ps in a standalone deck, whatever the sine's amplitude, and a 6-period
 converter run at tt took 386 points a period (208 in the windows) against 966
 with the PWL corners, and 28.5 against 41.5 CPU-s a period, with every strobe
-inside its window and every decision checked (scratch runs of commit
-190574b, side by side on a loaded machine). The step follows ``reltol`` too,
+inside its window and every decision checked (6-period runs of commit
+190574b with the corners and of commit 97348d9 with the sine, side by side
+on a loaded machine). The step follows ``reltol`` too,
 so the reference run at 1e-5 uses 2.2 GHz, which gave the same 26 ps largest
 step there.
