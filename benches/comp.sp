@@ -44,44 +44,32 @@ XPL ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fs fsb vddc 0 phase_load_comp
 * toward the trip point, so each run of decisions is a binary search with a
 * last step of 0.5 mV. Decision 0 is discarded because the gates start from
 * the operating point. Decisions 1 to 7 search x from 150 mV at VCM (range
-* 63.5 mV). Decisions 8 to 12 search y from that trip point at VCM - 50 mV
-* and 13 to 17 go on at VCM + 50 mV (15.5 mV each). Decisions 18 to 20 step
-* the input to 50 mV below, 5 mV above and 5 mV below the trip point at VCM
-* for the delay. Decisions 21 and 22 sit 450 mV above it and 23 sits 450 mV
-* below it, where one side of the preamplifier carries no current. Decisions
-* 24 and 25 sit 1.05 V either side, the largest overdrive that an outer flash
-* comparator sees, for the device voltages.
+* 63.5 mV). Decisions 8 to 10 step the input to 50 mV below, 5 mV above and
+* 5 mV below that trip point for the delay. Decisions 11 and 12 sit 1.05 V
+* either side, the largest overdrive that an outer flash comparator sees, for
+* the device voltages. This bench keeps an ideal source through 50 ohm,
+* because no stage output reaches 1.05 V past the trip point, a stage's
+* steps carry its own gain error, and the 60 mismatch samples of the offset
+* would cost far more on a stage. The common-mode shift and the
+* overdrive decisions are judged on stage six (comp_stage.sp).
 VWIN win 0 PULSE(0 1 {period/2+20n} 1n 1n {window-1n} {period})
 BSIZEX sizex 0 V = (floor(time/{period} - 0.5) < 1) ? 0 :
 + (floor(time/{period} - 0.5) < 8) ? 0.032*pow(0.5, floor(time/{period} - 0.5) - 1) : 0
-BSIZEY sizey 0 V = (floor(time/{period} - 0.5) < 8) ? 0 :
-+ (floor(time/{period} - 0.5) < 13) ? 0.008*pow(0.5, floor(time/{period} - 0.5) - 8) :
-+ (floor(time/{period} - 0.5) < 18) ? 0.008*pow(0.5, floor(time/{period} - 0.5) - 13) : 0
 BSTEPX 0 x I = 1n*v(sizex)*v(win)*(v(outp) > 0.5*v(vdda) ? -1 : 1)/{window}
 CX x 0 1n
 RX x 0 1e12
-BSTEPY 0 y I = 1n*v(sizey)*v(win)*(v(outp) > 0.5*v(vdda) ? -1 : 1)/{window}
-CY y 0 1n
-RY y 0 1e12
 
-* input common mode, side search and the delay steps
-VCMI cm 0 PWL(0 0.9 {7.5*period+20n} 0.9 {7.5*period+21n} 0.85
-+ {12.5*period+20n} 0.85 {12.5*period+21n} 0.95
-+ {17.5*period+20n} 0.95 {17.5*period+21n} 0.9)
-VSIDE side 0 PWL(0 0 {7.5*period+20n} 0 {7.5*period+21n} 1
-+ {17.5*period+20n} 1 {17.5*period+21n} 0)
-VSTEP step 0 PWL(0 0 {17.5*period+20n} 0 {17.5*period+21n} -0.05
-+ {18.5*period+20n} -0.05 {18.5*period+21n} 0.005
-+ {19.5*period+20n} 0.005 {19.5*period+21n} -0.005
-+ {20.5*period+20n} -0.005 {20.5*period+21n} 0.45
-+ {22.5*period+20n} 0.45 {22.5*period+21n} -0.45
-+ {23.5*period+20n} -0.45 {23.5*period+21n} 1.05
-+ {24.5*period+20n} 1.05 {24.5*period+21n} -1.05)
+* delay and device-voltage steps
+VSTEP step 0 PWL(0 0 {7.5*period+20n} 0 {7.5*period+21n} -0.05
++ {8.5*period+20n} -0.05 {8.5*period+21n} 0.005
++ {9.5*period+20n} 0.005 {9.5*period+21n} -0.005
++ {10.5*period+20n} -0.005 {10.5*period+21n} 1.05
++ {11.5*period+20n} 1.05 {11.5*period+21n} -1.05)
 
 * differential input through 50 ohm a side
-BIP ip 0 V = v(cm) + 0.5*({xstart} + v(x) + v(side)*v(y) + v(step))
+BIP ip 0 V = 0.9 + 0.5*({xstart} + v(x) + v(step))
 RIP ip inp 50
-BIN in 0 V = v(cm) - 0.5*({xstart} + v(x) + v(side)*v(y) + v(step))
+BIN in 0 V = 0.9 - 0.5*({xstart} + v(x) + v(step))
 RIN in inn 50
 
 * comparator at (T10, T6), wired as in stage one
@@ -99,7 +87,7 @@ XLR rdy 0 0 vddl vddl rdy_b sky130_fd_sc_hd__inv_1
 VMM mm 0 {MC_MM_SWITCH}
 
 .control
-save v(outp) v(outn) v(rdy) v(t10) v(t6) v(x) v(y) i(vdd) v(vdda) v(xdut.pa) v(xdut.pb) v(ph1eb)
+save v(outp) v(outn) v(rdy) v(t10) v(t6) v(x) i(vdd) v(vdda) v(xdut.pa) v(xdut.pb) v(ph1eb)
 save v(vcm) v(xdut.ptail) v(xdut.gp) v(xdut.gn) v(xdut.tail) v(xdut.da) v(xdut.db) v(xdut.xa) v(xdut.xb)
 let vmid = 0.5*@vdd[dc]
 let vhigh = 0.9*@vdd[dc]
@@ -110,10 +98,10 @@ let sample = @vmm[dc]
 let tmid = 7.5*period + 35n
 if sample gt 0.5
   let stop = tmid + 5n
-  echo "mismatch sample: 8 decisions at 10 MHz"
+  echo "mismatch sample: 8 decisions at 10 MHz on the 50 ohm drive"
 else
-  let stop = 25.5*period + 15n
-  echo "search run: 26 decisions at 10 MHz"
+  let stop = 12.5*period + 15n
+  echo "search run: 13 decisions at 10 MHz"
 end
 tran 5n $&stop
 
@@ -122,53 +110,31 @@ wrdata comp_devices.txt v(vdda) v(vcm) v(ph1eb) v(xdut.ptail) v(xdut.pa) v(xdut.
 
 * read the trip point at VCM
 * Each search ends within 0.5 mV of its trip point. A search that ran to the
-* end of its range is reported, and fails the rows on its own.
+* end of its range fails the bench.
+let xmid = 1
 meas tran xmid find v(x) at=$&tmid
+if abs(xmid) gt 0.063
+  echo "error: the search at VCM ran to the end of its range"
+  quit 1
+end
 let trip_mid = 0.15 + xmid
 let trip_mid_mv = 1000*trip_mid
 let offset_mv = 1000*(trip_mid - 0.15)
 echo "common mode VCM: trip $&trip_mid_mv mV"
-if abs(xmid) gt 0.063
-  echo "warning: the search at VCM ran to the end of its range"
-end
 echo "offset_mv = $&offset_mv"
 if sample gt 0.5
   quit 0
 end
-
-* read the trip points at the other common modes
 meas tran tap_high find v(t10) at=1u
 meas tran tap_low find v(t6) at=1u
 let ref_mv = 1000*(tap_high - tap_low)
 echo "ref_mv = $&ref_mv"
-let tlow = 12.5*period + 35n
-let thigh = 17.5*period + 35n
-meas tran ylow find v(y) at=$&tlow
-meas tran yhigh find v(y) at=$&thigh
-let trip_low = trip_mid + ylow
-let trip_high = trip_mid + yhigh
-let trip_low_mv = 1000*trip_low
-let trip_high_mv = 1000*trip_high
-echo "common mode VCM - 50 mV: trip $&trip_low_mv mV"
-echo "common mode VCM + 50 mV: trip $&trip_high_mv mV"
-if abs(ylow) gt 0.015
-  echo "warning: the search at VCM - 50 mV ran to the end of its range"
-end
-if abs(yhigh - ylow) gt 0.015
-  echo "warning: the search at VCM + 50 mV ran to the end of its range"
-end
-let trips = vector(3)
-let trips[0] = trip_low
-let trips[1] = trip_mid
-let trips[2] = trip_high
-let cm_shift_mv = 1000*(vecmax(trips) - vecmin(trips))
-echo "cm_shift_mv = $&cm_shift_mv"
 
 * time the steps 5 mV either side of the trip point
 * Times run from the strobe's mid-supply crossing. Its 10-90% edge is printed
 * beside them.
-let rise_from = 19.5*period
-let fall_from = 20.5*period
+let rise_from = 9.5*period
+let fall_from = 10.5*period
 let rise_at = 0
 let fall_at = 0
 let trise = 0
@@ -183,8 +149,8 @@ meas tran tfall when v(outn)=vhigh rise=1 from=$&fall_at
 meas tran tready when v(rdy)=vmid rise=1 from=$&rise_at
 let rdy_at = rise_from - 10n
 meas tran rdy_reset find v(rdy) at=$&rdy_at
-let power_from = 18*period
-let power_to = 20*period
+let power_from = 8*period
+let power_to = 10*period
 meas tran iavg avg i(vdd) from=$&power_from to=$&power_to
 if rise_at lt rise_from | fall_at lt fall_from | strobe_edge le 0
   echo "error: no strobe edge found"
@@ -222,53 +188,6 @@ echo "delay_ns = $&delay_ns"
 echo "ready_ns = $&ready_ns"
 echo "power_uw = $&power_uw"
 
-* check the decisions with 450 mV of overdrive
-* A preamplifier output held above VDDA floats, and at the strobe it follows
-* the latch tail down, so the highest output in the nanosecond before each
-* strobe is reported beside the decisions. The nanosecond ends where the
-* strobe starts to rise (10% of the supply), because the strobe's own edge
-* kicks both outputs up by a few tens of millivolts.
-let overdrive_errors = 0
-let preamp_over_mv = -1e3
-foreach k 21 22 23
-  let half = ($k + 0.5)*period
-  let strobe = 0
-  meas tran strobe when v(ph1eb)=$&strobe_low rise=1 from=$&half
-  if strobe lt half
-    echo "error: no strobe at decision $k"
-    quit 1
-  end
-  let before = strobe - 1n
-  let after = strobe + 10n
-  if after gt stop
-    echo "error: decision $k falls after the end of the run"
-    quit 1
-  end
-  meas tran pa_high max v(xdut.pa) from=$&before to=$&strobe
-  meas tran pb_high max v(xdut.pb) from=$&before to=$&strobe
-  meas tran supply_low min v(vdda) from=$&before to=$&strobe
-  meas tran decision find v(outp) at=$&after
-  let over = 1e3*(pa_high - supply_low)
-  if pb_high gt pa_high
-    let over = 1e3*(pb_high - supply_low)
-  end
-  if over gt preamp_over_mv
-    let preamp_over_mv = over
-  end
-  if $k lt 23
-    if decision lt vmid
-      let overdrive_errors = overdrive_errors + 1
-      echo "decision $k wrong: OUTP low 450 mV above the trip point"
-    end
-  else
-    if decision gt vmid
-      let overdrive_errors = overdrive_errors + 1
-      echo "decision $k wrong: OUTP high 450 mV below the trip point"
-    end
-  end
-end
-echo "overdrive_errors = $&overdrive_errors"
-echo "preamp_over_mv = $&preamp_over_mv"
 .endc
 
 .end
