@@ -47,14 +47,14 @@ rtl:
 
 # every block bench at one corner (CORNER=tt by default)
 CORNER ?= tt
-BLOCK_BENCHES := mdac1_settle mdac1_loop loops startup comp switch_ron bias clkgen flash
+BLOCK_BENCHES := mdac1_settle mdac1_loop loops startup comp comp_stage switch_ron bias clkgen flash
 blocks:
 	for bench in $(BLOCK_BENCHES); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
 # each block's shortest bench at the crossed corners, -40 and 85 C (outside CI)
-CROSSED_BENCHES := comp flash clkgen bias switch_ron mdac1_loop mdac1_settle
+CROSSED_BENCHES := comp comp_stage flash clkgen bias switch_ron mdac1_loop mdac1_settle
 crossed:
 	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) \
 	    --corner ss_hv,ff_lv,ss_rc_low,ff_rc_high --at temp=-40,85 --samples 0 -j 4 --out build/crossed

@@ -650,3 +650,56 @@ mismatch acts on the latch directly and the preamplifier's gain is lowest
 at ff_hot. At 2/0.3 the mean and 3 sigma is -25.2 and -24.6 mV at ff_hot
 (seeds 1 and 2). The delay at ss_cold grows from 0.55 to 0.72 ns and the
 power at tt from 3.94 to 4.26 uW.
+
+Comparator and flash benches on stage six over their CPU budget
+---------------------------------------------------------------
+
+The flash and comparator benches now drive their inputs from stage six
+(``stage_be`` with ``wload=6``, its bias current from ``bias`` and its
+thresholds and references from ``ladder``), at stage output common modes of
+VCM - 50 mV, VCM and VCM + 50 mV, set by moving the VCM pin that the
+stage's common-mode feedback regulates to. The comparators keep the true
+VCM. Every row held at tt, ss_cold and ff_hot: thresholds within 6.16 to
+6.31 mV with no bubble, a common-mode shift of 0.49 to 0.52 mV and no wrong
+decision at 450 mV of overdrive (flash and ``comp_stage`` runs of this
+change). The stage's output common mode sat 0.7 to 14 mV above each level.
+The benches cost far more than their budgets of about 15 CPU-min for the
+flash and 8 CPU-min for the comparator over the three corners.
+
+A period with the stage in the deck costs 10 to 20 CPU-s at the benches'
+``reltol`` of 1e-4, several times the cost of the flash or the comparator on
+an ideal source, and the stage's common-mode feedback needs several periods
+to settle from the operating point. The flash bench therefore takes one run
+a corner that steps the common mode, with three settling decisions after
+each step, and reads the stage's actual output 0.3 ns before each strobe,
+which sat 1.2 to 1.3 mV above the requested value. Even so, the grid of 5
+and 15 mV either side of each threshold in both DITH states at three common
+modes would be 184 periods a corner, so the decisions 15 mV from each
+threshold were left out (100 periods). A threshold error between 5 and 15
+mV, which the row allows, now fails the bench. If that happens, you must add
+the outer decisions back before you judge the row.
+
+These are the spans of the run folders, one ngspice thread each, on a
+machine shared with other simulations (for ``comp``, its CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU (min)
+   * - flash, tt / ss_cold / ff_hot
+     - 3
+     - 19.7 / 19.3 / 15.0
+   * - comp_stage, tt / ss_cold / ff_hot
+     - 3
+     - 9.4 / 13.8 / 12.8
+   * - comp (20 mismatch samples a corner, 50 ohm source)
+     - 63
+     - 1.9
+
+The comparator's mismatch samples, its delay, ready time, power and device
+voltages stay on the 50 ohm source. No stage output reaches the 1.05 V of
+overdrive that the device voltages need, a 5 mV step through a stage
+carries the stage's own gain error, and each of the 60 samples would pay
+for the stage's start-up periods as well as the search.

@@ -234,9 +234,15 @@ The converter runs without device bypass. Bypass reuses a device's last
 evaluation while its voltages move less than the tolerances, and the charge
 it drops lands on the floating summing nodes (`doc/failures.rst`).
 
-The comparator and flash benches run at input common modes of VCM - 50 mV,
-VCM and VCM + 50 mV (the comparator) and with a source like stage six's
-output (the flash, on a grid 5 and 15 mV either side of each threshold).
+The flash bench and the comparator's `comp_stage` bench drive their inputs
+from stage six, with its load trim, real bias and ladder, at stage output
+common modes of VCM - 50 mV, VCM and VCM + 50 mV. The flash decides 5 mV
+either side of each threshold in both DITH states, and each bound is read
+from the stage's actual output before the strobe. The comparator's offset
+samples, delay, ready time, power and device voltages stay on a 50 ohm
+source (`comp`). On stage six the flash costs about 50 CPU-min and
+`comp_stage` about 36 CPU-min over tt, ss_cold and ff_hot, which the table
+above predates (`doc/failures.rst`).
 Their phases come from sources with the clock generator's timing and 60 ps
 edges at tt through 20 ohm (`benches/clock_phases.inc`), into the loads that
 the converter puts on each phase (`benches/phase_load.inc`), because the
