@@ -7,7 +7,10 @@ netlist and its plan changes read once more (cases 10 to 21), and the changed
 comparator, flash strobe and simulation settings were given to a fresh reader
 with the specification and the plan, who worked cases through them by hand
 (cases R1 to R4). The comparator was read again after its preamplifier's
-loads became resistors (cases R8 to R14). Cases P1 to P8 were found by the
+loads became resistors (cases R8 to R14). The landed converter and the plan
+for resolving every strobe were read once more (cases 22 to 33), and the
+comparator without its reset pump was read by a fresh reader (cases C1 to
+C5). Cases P1 to P8 were found by the
 project's own benches and runs. Each table keeps every case that held, what
 was done about it and the test or run that covers it. A case marked *open*
 is on ``signoff/pending``.
@@ -191,10 +194,10 @@ Found by the project's benches
        cap, or the clock generator on a clean supply, gave every decision
        right.
      - serious
-     - *Open.* A whole supply-ripple run with a 1 ns cap gave 42.44 dB,
-       so the cap alone does not settle it, and the comparator is not yet
-       cleared.
-     - ``sndr_ripple`` (open); ``doc/failures.rst``.
+     - Fixed by the strobe windows of case 22. With them every decision
+       under ripple follows its drive, and ``sndr_ripple`` gave 49.37 dB
+       (validation run of commit 97348d9), so the loss was the solver's.
+     - ``sndr_ripple``; ``decisions_checked`` in ``supply_ripple``.
 
 Changes to the plan
 -------------------
@@ -500,3 +503,246 @@ at the strobe with resistor loads, kickback into stage six, resistor
 mismatch, supply ripple on the outputs, power, delay and the common-mode
 shift.
 
+Review after the corners and the drawn stage one
+------------------------------------------------
+
+The landed converter, its benches and its records were read once more
+(cases 22 to 28), and the changed plan for strobe resolution, the decision
+check, the CPU limits and the comparator's device row was read by a fresh
+reader by hand arithmetic (cases 29 to 33).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 22
+     - With ``trtol`` held at 7 the converter deck can cross a strobe in one
+       0.3 ns step. In a flash bench on the clock generator under supply
+       ripple, 22 of 140 decisions went against 0.52 V of preamplifier
+       drive, and none did at ``reltol`` 1e-4, at ``trtol`` 1 or with time
+       points every 25 ps around each strobe. Nothing in the converter bench
+       noticed, so the 43.69 dB under ripple was the solver's figure.
+     - serious
+     - The deck holds its step at 25 ps or less from 0.3 ns before every
+       strobe (PH1EB, PH2EB and FS) to 1.2 ns after it, paced by a sine on a
+       capacitor, and checks every decision of the 19 comparators against
+       its preamplifier differential.
+     - ``converter`` at every corner and ``supply_ripple``, each printing
+       ``decisions_checked``; ``make reference``.
+   * - 23
+     - The preamplifier outputs are pumped 0.66 to 0.69 V over VDDA at every
+       reset (2.48 V at tt) by the latch input pair's channel charge, so the
+       preamplifier and latch pairs see more than the 1.95 V that the
+       1.8 V devices allow, and no row bounded it.
+     - serious
+     - Neutralisers (LVT NMOS of half the pair's width, source and drain on
+       CLK) take up the opposite charge on CLK's falling edge. Bleeders of
+       0.35 uA keep the idle output below VDDA. An equaliser between the
+       latch nodes removes their own overshoot at reset, and a cross-coupled
+       pair of four times the area brings the offset back to its old level.
+     - ``comp_device_v`` at every corner.
+   * - 24
+     - The flash and comparator benches drive their inputs from ideal sources
+       (2 kohm and 0.3 pF, or 50 ohm) at one common mode, where the converter
+       hangs them on an OTA output.
+     - serious
+     - The flash bench drives the flash from stage six (``wload=6``, biased
+       from the real ``bias`` and ``ladder``) with its VCM pin stepped to VCM,
+       VCM - 50 mV and VCM + 50 mV, and bounds each threshold from the
+       stage's own output read 0.3 ns before each strobe. A new
+       ``comp_stage`` bench drives a comparator wired as in stage one from
+       stage six at the three common modes for ``comp_cm_shift``,
+       ``comp_overdrive`` and ``comp_preamp_over``. The offset samples,
+       delay, ready time, power and device voltages stay on the 50 ohm
+       source, because no stage output reaches 1.05 V of overdrive and a
+       5 mV step through a stage carries the stage's gain error. The flash
+       grid keeps only the decisions 5 mV either side of each threshold,
+       which is stricter than its row, to hold its CPU to about 50 CPU-min.
+     - ``flash_thresholds``, ``flash_bubbles``, ``comp_cm_shift``,
+       ``comp_overdrive`` and ``comp_preamp_over`` at every corner;
+       ``flash_grid.test``.
+   * - 25
+     - A ``settle_time`` without its ``abs`` and an ``average`` that takes
+       points from before its window both pass every waveform test, because
+       no test settles from below and every averaged test waveform is
+       constant or linear.
+     - serious
+     - Tests that settle from below (an exponential and a common mode rising
+       from 0 V) and a partial window over a parabola. Both helper bugs are
+       kept as patches that ``make mutants`` applies to a copy, and each
+       makes the tests fail.
+     - ``waveform.test``; ``make mutants`` in ``make test``.
+   * - 26
+     - The record was not true everywhere. Open cases R8 and R11 were not on
+       ``signoff/pending``, ``doc/failures.rst`` still called ``startup``,
+       ``startup_cm`` and ``sndr_typ`` open, the three recorded attempts on
+       ``sndr_ripple`` were solver settings rather than design changes, and
+       the top-level phase, reference and VCM nets carried no wire
+       estimates while ``phase_load.inc`` was integrated from that netlist.
+     - moderate
+     - R8 and R11 are fixed. The failure notes say when each row was met.
+       The top-level nets carry 170 fF each (30 fF on FS and FSB), the
+       loops bench loads VCMI with the same wire, and ``make phase-load``
+       now takes the benches' phase loads and timing from the converter
+       with a committed generator. Open review cases are on
+       ``signoff/pending``.
+     - ``signoff/pending`` printed by CI; ``make phase-load``.
+   * - 27
+     - Calibration costs 0.4 dB at tt (49.13 dB with nominal weights, 48.75
+       dB with W1 = 127.0 and -128.5), because two dither positions resolve
+       a weight to 0.5 LSB9.
+     - moderate
+     - *Open.* Four dither positions belong to the model's work (case 19).
+     - ``dither_four_positions`` and ``cal_recovery`` (open); the converter
+       prints raw and calibrated SNDR.
+   * - 28
+     - No solver setting and no exact change brings the whole run to 200
+       CPU-min. The exact levers are parallel devices merged into ``m=``,
+       KLU in the loop benches with temperature-aware hints, and fewer logic
+       cells in the comparators.
+     - serious
+     - Parallel identical MOS of the extraction and the standard cells are
+       merged into ``m=`` instances as the converter writes its deck
+       (2,366 to 2,024 instances, 11 to 16% less CPU, every stage within
+       0.064 mV and every decision the same at ``reltol`` 1e-4). The loop
+       benches' hints have a temperature term, but KLU still found a false
+       operating point at ss_cold and 27 C from hints within 15 mV, so both
+       keep the sparse solver. The comparators keep their set-reset latch,
+       because the stages of even number strobe 1.9 ns after the clock edge
+       at which the logic reads them, so only the odd stages and the flash
+       could drop it (about 5% of the devices) at the cost of a second
+       comparator cell. The 200 CPU-min goal and the 30-minute CI aim are
+       on ``signoff/pending`` with their best figures.
+     - README CPU table; ``make cpu-periods``.
+   * - 29
+     - The CPU estimate left out the strobe windows, which force at least
+       137 points a period, so a whole run comes to about 380 to 415 CPU-min
+       and CI to 60 to 75 min.
+     - serious
+     - PWL corners every 25 ps tripled the converter's CPU, because ngspice
+       restarts at first order after every corner. A sine on a capacitor,
+       switched on through each window, paces the step by truncation error
+       instead, at about 28 CPU-s a period (17 to 19 without windows). The
+       longest run and CI are held to 75 and 100 min on 8 cores. A 2-core
+       machine cannot land a whole run.
+     - README CPU table; ``make cpu-periods`` at ss_cold.
+   * - 30
+     - Windows placed at the tt instants miss the strobe at other corners
+       (the clock chain runs about 14% fast at ff_hot and 0.23 ns late at
+       ss_cold) and under ripple (0.1 to 0.2 ns).
+     - serious
+     - Each run places its windows from a run of ``clkgen`` alone at its own
+       supply and temperature with the converter's phase loads, four periods
+       of it under ripple. The step is held at 100 ps from the clock edge to
+       each window, because long steps through the clock chain moved PH2EB
+       by up to 0.26 ns. The run fails when a strobe lands more than 0.2 ns
+       from its planned instant.
+     - ``converter`` at every corner and ``supply_ripple``.
+   * - 31
+     - Comparing single decisions against a ``reltol`` 1e-5 run fails
+       correct runs, because residues move 0.08 to 0.8 mV between settings
+       and a sub-ADC input that close to a threshold can flip.
+     - serious
+     - ``make reference`` compares the corrected value of every aligned
+       word, and single decisions only where both runs see more than 50 mV
+       of drive, from the start through calibration.
+     - ``make reference`` (the whole pair at tt is recorded in the README).
+   * - 32
+     - A decision check with no fixed read instant and no count can pass
+       blind, because the comparator's gates return to VCM 2.6 to 3.7 ns
+       after the strobe.
+     - serious
+     - The preamplifier differential is read 10 ps before the strobe's 10%
+       crossing and OUTP 5 ns after it. OUTP high means pa is the lower. The
+       check fails unless every comparator has exactly one decision for
+       every planned strobe of its net.
+     - ``decisions.test`` (a known inversion, a swapped sign, a missing
+       record, the worst margin in both orders); ``decisions_checked``.
+   * - 33
+     - Holding the preamplifier during reset would release it at the strobe
+       with no time to amplify, and a row of VDDA + 100 mV is above the
+       device limit at ff_hot.
+     - serious
+     - Nothing holds the preamplifier. The row bounds the largest
+       terminal voltage of every preamplifier and latch device, reset
+       switches, bleeders, neutralisers and equaliser included, over 25
+       whole periods with decisions up to 1.05 V from the trip point.
+     - ``comp_device_v`` at every corner.
+
+Review of the comparator without its reset pump
+-----------------------------------------------
+
+The changed comparator was read by a fresh reader with the specification
+and the plan, by hand arithmetic from the netlist and the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - C1
+     - ``comp_device_v`` is shown only at each corner's own temperature. By
+       a hand model the reset switch on the latch drain (XM11) would see
+       about 1.96 V with slow devices at 1.9 V and -40 C.
+     - moderate
+     - *Open at the crossed corners.* At the locked corners over -40, 27
+       and 85 C the worst is 1.948 V (ff_hot, -40 C). The crossed corners
+       miss: 1.971 V (ss at 1.9 V, -40 C, XM11 drain to source), 1.952 V
+       (the same at 85 C) and 1.963 V (ff at 1.9 V with high resistors and
+       capacitors, -40 C). Reset switches of twice the width on the drains
+       moved the worst to the latch nodes' reset switches at 2.0 V, so they
+       were not taken.
+     - ``comp`` runs at every corner and temperature and at the crossed
+       corners (``doc/crossed.rst``); ``comp_device_v_crossed`` (open).
+   * - C2
+     - The neutralisers' channel is on through tracking and, with the wire
+       estimate, raises each preamplifier output from about 10.6 to 16.7 fF,
+       so its time constant grows from about 5 to 8 ns at tt. The sub-ADC's
+       lag at a full-scale 5 MHz input then nearly uses up the 150 mV of
+       redundancy, and the outer flash comparators' recovery error of R12
+       grows to about 3 to 10 mV at ss_cold.
+     - moderate
+     - Not fixed. At the 1.09 MHz test tone the lag is about 30 mV. The
+       datasheet must state the input bandwidth, and the flash recovery bench
+       of R12 is not built.
+     - ``datasheet`` and ``flash_recovery`` (open).
+   * - C3
+     - The changed comparator had not been run in the converter, where a
+       heavier preamplifier output once led the deck's solver to wrong
+       decisions.
+     - moderate
+     - The converter now checks every decision at every corner.
+     - ``converter`` and ``supply_ripple`` with ``decisions_checked``.
+   * - C4
+     - The netlist comment gave 600 kohm loads at 2.5 kohm a square, where
+       the kit's model gives about 2 kohm a square (470 kohm). The xhigh_po
+       model also loses its temperature coefficient in ngspice, so the loads
+       are about 12% low at -40 C and 7% high at 85 C in silicon.
+     - minor
+     - The comment is corrected. The temperature coefficient is not applied
+       in any bench.
+     - ``comp_load_tempco`` (open).
+   * - C5
+     - The clock generator bench loaded FS with 102 fF where the converter
+       puts 127 fF.
+     - minor
+     - FS and FSB carry 127 fF in the clock generator bench, and the phase
+       loads are generated after the last comparator change.
+     - ``clk_flash_lead``; ``make phase-load``.
+
+The reader found these cases hold: the neutralisers return their charge
+while CLK rises through its first volt, well before the latch regenerates,
+and their own mismatch hardly moves the offset; the equaliser turns off with
+the reset switches; the decision check reads its differential while the
+tail switch is still off; the bleeders over corners and at start-up; the
+added clock load (about 14 fF a comparator) and power (4.26 uW at tt); and
+the headroom at ss_cold.
