@@ -129,3 +129,46 @@ the comparator and flash benches take the clock generator's 60 ps edges
      - <= 20 mV
      - 15.7 mV
      - ff_rc_high, 85 C
+
+Rerun with the comparator without its reset pump
+------------------------------------------------
+
+The comparator gained neutralisers, bleeders, an equaliser and a larger
+cross-coupled pair, and a row for its device voltages, so its benches were
+run again at the eight points: ``comp`` at commit 3dbb592 (all eight) and
+``comp_stage``, on stage six, at commit bb6e5ca (six points, without
+ff_rc_high, whose runs were stopped to leave the machine to CI). Every row
+was met except ``comp_device_v``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+   * - comp_device_v
+     - <= 1.95 V
+     - 1.971 V (missed, XM11 drain to source), 1.963 V and 1.952 V
+     - ss_hv, -40 C; ff_rc_high, -40 C; ss_hv, 85 C
+   * - comp_delay / comp_ready
+     - <= 1 ns
+     - 0.83 / 0.60 ns
+     - ss_rc_low, -40 C
+   * - comp_power
+     - <= 5.3 uW
+     - 5.17 uW
+     - ff_rc_high, 85 C
+   * - comp_cm_shift (on stage six)
+     - <= 5 mV
+     - 1.0 mV
+     - ss_rc_low, -40 C
+   * - comp_overdrive / comp_preamp_over (on stage six)
+     - 0 / <= 20 mV
+     - 0 / -92 mV
+     - every point / ss_rc_low, -40 C
+
+The device-voltage misses are listed as ``comp_device_v_crossed`` in
+``signoff/pending``. At the locked corners the row holds at -40, 27 and
+85 C as well, with 1.948 V at ff_hot and -40 C the closest. The flash bench
+on stage six has not been run at these points.
