@@ -196,7 +196,7 @@ Found by the project's benches
      - serious
      - Fixed by the strobe windows of case 22. With them every decision
        under ripple follows its drive, and ``sndr_ripple`` gave 49.37 dB
-       (validation run of commit 97348d9), so the loss was the solver's.
+       (sign-off run of commit 34313e8), so the loss was the solver's.
      - ``sndr_ripple``; ``decisions_checked`` in ``supply_ripple``.
 
 Changes to the plan
@@ -627,9 +627,10 @@ reader by hand arithmetic (cases 29 to 33).
      - PWL corners every 25 ps tripled the converter's CPU, because ngspice
        restarts at first order after every corner. A sine on a capacitor,
        switched on through each window, paces the step by truncation error
-       instead, at about 28 CPU-s a period (17 to 19 without windows). The
-       longest run and CI are held to 75 and 100 min on 8 cores. A 2-core
-       machine cannot land a whole run.
+       instead. In the sign-off run of commit 34313e8 the converter took
+       39.9 to 43.8 CPU-min a corner, the longest run 48.2 min of wall time,
+       CI 2,979 s and the whole run about 315 CPU-min, within the limits of
+       75 and 100 min on 8 cores. A 2-core machine cannot land a whole run.
      - README CPU table; ``make cpu-periods`` at ss_cold.
    * - 30
      - Windows placed at the tt instants miss the strobe at other corners

@@ -24,38 +24,40 @@ after that correction.
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 9536663 in a
-clean clone (`.ci/run`, 2026-12-20). Stage one and stage two use the same
+The figures below come from the whole sign-off run of commit 34313e8 in a
+clean clone (`.ci/run`, 2026-12-21). Stage one and stage two use the same
 drawn cell, so every row that simulates them runs on stage one's
 capacitance-only extraction. The other blocks are schematics with junction
-areas and wire estimates. Stage one's layout is also signed off on its own
-in `signoff/mdac1.toml`. The worst value over corners (and temperatures,
-where a row has them) is given. Rows marked open are on `signoff/pending`
-with their reasons.
+areas and wire estimates, the top-level phase, reference and VCM nets
+included. Stage one's layout is also signed off on its own in
+`signoff/mdac1.toml`. The worst value over corners (and temperatures, where a
+row has them) is given. Rows marked open are on `signoff/pending` with their
+reasons.
 
 | Row | Limit | Result | Worst at | Source | Status |
 | --- | --- | --- | --- | --- | --- |
-| sndr_typ, calibrated SNDR | >= 46 dB | 48.75 dB (margin 2.75 dB) | tt | extraction | met |
-| sndr_corners | >= 43 dB | 47.61 dB (margin 4.61 dB; 48.75 at tt, 48.01 at ss_cold) | ff_hot | extraction | met |
-| sndr_ripple, 50 mV at 2.5 MHz on VDDA | >= 44 dB | 43.69 dB (short by 0.31 dB) | tt | extraction | open |
-| power, every supply and reference | <= 12 mW | 3.62 mW (4.20 at ff_hot) | tt | extraction | met |
-| settle_s1, stage one residue to 0.1% | <= 45 ns | 36.1 ns (margin 8.9 ns) | ff_hot, 85 C | extraction | met |
+| sndr_typ, calibrated SNDR | >= 46 dB | 49.14 dB (margin 3.14 dB) | tt | extraction | met |
+| sndr_corners | >= 43 dB | 48.10 dB (margin 5.10 dB; 49.14 at tt, 48.48 at ff_hot) | ss_cold | extraction | met |
+| sndr_ripple, 50 mV at 2.5 MHz on VDDA | >= 44 dB | 49.37 dB (margin 5.37 dB) | tt | extraction | met |
+| power, every supply and reference | <= 12 mW | 3.69 mW (4.25 at ff_hot) | tt | extraction | met |
+| settle_s1, stage one residue to 0.1% | <= 45 ns | 36.2 ns (margin 8.8 ns) | ff_hot, 85 C | extraction | met |
 | pm_s1, stage one loop | >= 60 deg | 85.3 deg | ff_hot, -40 C | extraction | met |
 | cm_pm_s1, stage one CMFB loop | >= 45 deg | 75.0 deg | ss_cold, -40 C | extraction | met |
-| pm_loops, stages two, three and six | >= 60 deg | 82.2 deg | ss_cold, -40 C | extraction (stage two) | met |
+| pm_loops, stages two, three and six | >= 60 deg | 81.7 deg | ss_cold, -40 C | extraction (stage two) | met |
 | cm_pm_loops | >= 45 deg | 72.1 deg | ss_cold, -40 C | extraction (stage two) | met |
 | startup, common mode within 10 mV | <= 2000 ns | 1047 ns | ss_cold, -40 C | extraction | met |
-| comp_offset, mean and 3 sigma of 20 samples | +-50 mV | -25.0 mV | ff_hot | schematic | met |
-| gain_s1, stage one closed-loop gain shortfall | 0 to 0.5 % | 0.21 to 0.25 % | tt (nearest the limit) | extraction | met |
+| comp_offset, mean and 3 sigma of 20 samples | +-50 mV | 20.8 mV | ff_hot | schematic | met |
+| gain_s1, stage one closed-loop gain shortfall | 0 to 0.5 % | 0.20 to 0.25 % | tt (nearest the limit) | extraction | met |
 | rtl_bench, logic testbench failures | 0 | 0 (two listed misses) | Icarus | logic | met |
 | rtl_reset, unknown bits after reset | 0 | 0 | Icarus | logic | met |
 | model_agreement, inl, cal_recovery | | not built | | | open |
 | flow_route, flow_antenna, flow_setup, flow_hold | | not built | | | open |
 
-The supply-ripple figure is short because some flash decisions invert under
-ripple. A 24-period scratch run with a 0.2 ns step cap, or with `reltol` at
-1e-4, decided every one right, but a whole supply-ripple run with a 1 ns cap
-gave 42.44 dB, so the cause is still open (`doc/failures.rst`).
+Every converter run checked all 2,128 decisions of its 19 comparators against
+their preamplifier drive, with every strobe inside its window. Under supply
+ripple the converter now gives 49.37 dB where it gave 43.69 dB before the
+strobe windows, because the deck's long steps across the flash strobe had
+inverted decisions backed by 0.5 V of drive (`doc/failures.rst`).
 
 The drawn stage one has no DRC error, matches its schematic in LVS (174
 devices, 24 ports) and covers 42,623 um^2 (`signoff run signoff/mdac1.toml`
@@ -68,14 +70,16 @@ The project's own rows, from the same run:
 | switch_ron, input and calibration gates | <= 2500 ohm | 1980 ohm (ss_cold, -40 C) | schematic | met |
 | clk_nonoverlap / clk_early_lead / clk_early_lag | >= 1 / >= 0.3 / <= 0.8 ns | 1.44 / 0.43 / 0.54 ns | schematic | met |
 | clk_high / clk_edge / clk_skew | >= 47 / <= 0.5 / <= 0.1 ns | 47.5 / 0.41 / 0.065 ns | schematic | met |
-| clk_flash_lead, FS before PH1 falls | >= 1 ns | 1.39 ns (ff_hot) | schematic | met |
+| clk_flash_lead, FS before PH1 falls | >= 1 ns | 1.38 ns (ff_hot) | schematic | met |
 | bias_error / bias_vcmi / bias_power | <= 5 % / 0.40 to 0.50 V / <= 100 uA | 0.98 % / 0.449 to 0.450 V / 79.1 uA | schematic | met |
 | bias_vcmi_ripple, VCMI with 50 mV at 2.5 MHz on VDDA | <= 1.2 mV | 0.70 mV | schematic | met |
-| vcmi_pm, VCMI buffer loop | >= 60 deg | 70.8 deg (ff_hot, -40 C) | extraction | met |
-| startup_cm / startup_bias | <= 50 mV / <= 5 % | 19.7 mV / 0.96 % (ss_cold, -40 C) | extraction | met |
-| comp_delay / comp_ready / comp_power / comp_cm_shift | <= 1 ns / <= 1 ns / <= 5.3 uW / <= 5 mV | 0.57 / 0.34 ns / 2.86 uW / 0.5 mV | schematic | met |
-| comp_overdrive / comp_preamp_over, 450 mV from the trip point | 0 / <= 20 mV | 0 / 13.3 mV | schematic | met |
-| flash_thresholds / flash_bubbles | <= 15 mV / 0 | within 5 mV / 0 | schematic | met |
+| vcmi_pm, VCMI buffer loop | >= 60 deg | 70.6 deg (ff_hot, -40 C) | extraction | met |
+| startup_cm / startup_bias | <= 50 mV / <= 5 % | 19.6 mV / 0.97 % (ss_cold, -40 C) | extraction | met |
+| comp_delay / comp_ready / comp_power | <= 1 ns / <= 1 ns / <= 5.3 uW | 0.74 / 0.52 ns (ss_cold) / 4.25 uW | schematic | met |
+| comp_cm_shift, on stage six | <= 5 mV | 0.52 mV | schematic | met |
+| comp_overdrive / comp_preamp_over, on stage six | 0 / <= 20 mV | 0 / -153 mV | schematic | met |
+| comp_device_v, largest terminal voltage of a preamplifier or latch device | <= 1.95 V | 1.935 V (ff_hot) | schematic | met |
+| flash_thresholds / flash_bubbles, on stage six | <= 15 mV / 0 | 6.31 mV / 0 | schematic | met |
 
 The four stage weights from the sequencer (W1(+1), W1(-1), W2(+1), W2(-1)),
 in LSB9, were 127, -128.5, 64 and -64 at tt, 128.5, -129.5, 64 and -64.5 at
@@ -90,54 +94,49 @@ sampling unit (`tests/faults/mdac1_cf_unit_on_cs.patch`) by LVS.
 ![Stage one layout](doc/mdac1_layout.png)
 
 The spectrum, loop gain and settling plots come from the tt converter run
-and the tt, 27 C `mdac1_loop` and `mdac1_settle` runs of that sign-off run,
-on the extraction, drawn by `scripts/plots.tcl` (which `make plots` runs
-after its own simulations). The layout picture comes from commit 7958920.
+and the tt, 27 C `mdac1_loop` and `mdac1_settle` runs of the sign-off run of
+commit 9536663, before the comparator change and the strobe windows, on the
+extraction, drawn by `scripts/plots.tcl` (which `make plots` runs after its
+own simulations). They have not been drawn again. The layout picture comes
+from commit 7958920.
 
 ### CPU time
 
-The whole sign-off run of commit 9536663 in a clean clone (`.ci/run`, which
-runs `make test`) took 3,522 s of wall time on 8 cores and ended `SIGNOFF
-PASS mdac1` and `SIGNOFF OPEN scrim_pipe`. Each run is one ngspice thread.
-The converter's figures are its own `cpu_min`. The block benches' figures
-are the spans of the files in each run folder, which leave out the netlist
-parse before the first file is written, so they are low by up to a minute a
-run. Part of the run shared the machine with scratch simulations.
+The whole sign-off run of commit 34313e8 in a clean clone (`.ci/run`, which
+runs `make test`) took 2,979 s of wall time on 8 cores, exited 0 and ended
+`SIGNOFF PASS mdac1` and `SIGNOFF OPEN scrim_pipe`. For most of it the
+machine also ran the `reltol` 1e-5 reference run. Each run is one ngspice
+thread. The converter's figures are its own `cpu_min`, the clock run
+included. The block benches' figures are the spans of the files in each run
+folder, which leave out the netlist parse before the first file is written.
 
 | Bench | Runs | CPU (min) | Longest run (min) |
 | --- | --- | --- | --- |
-| converter, tt / ss_cold / ff_hot | 3 | 46.1 / 50.4 / 44.3 | 55.7 (ss_cold, wall) |
-| supply_ripple | 1 | 45.5 | 50.8 (wall) |
-| startup | 9 | about 78 | 12.1 |
-| loops | 9 | about 34 | 5.6 |
-| mdac1_settle | 9 | about 24 | 3.8 |
-| mdac1_loop | 9 | about 6 | 1.6 |
-| flash | 3 | about 13 | 4.6 |
-| comp (20 mismatch samples at each corner) | 63 | about 4 | 0.2 |
-| clkgen, bias, switch_ron, rtl | 16 | about 3 | 0.8 |
-| `signoff/mdac1.toml` (DRC, LVS, extraction, gain, fault) | | about 5 | 1.5 |
-| whole run | | about 350 | |
+| converter, tt / ss_cold / ff_hot | 3 | 43.1 / 43.8 / 39.9 | 48.2 (ss_cold, wall) |
+| supply_ripple | 1 | 43.4 | 47.7 (wall) |
+| startup | 9 | about 47 | 6.7 |
+| flash, on stage six | 3 | about 39 | 13.4 |
+| comp_stage, on stage six | 3 | about 27 | 11.1 |
+| loops | 9 | about 16 | 3.3 |
+| mdac1_settle | 9 | about 10 | 1.5 |
+| comp (20 mismatch samples at each corner) | 63 | about 2.5 | 0.1 |
+| mdac1_loop | 9 | about 1.4 | 0.2 |
+| clkgen, bias, switch_ron, rtl | 16 | about 1 | 0.3 |
+| `signoff/mdac1.toml` (DRC, LVS, extraction, gain, fault) | | about 1 | 0.7 |
+| whole run | | about 315 | |
 
-This is far over the budget of 200 CPU-min for a whole run, 20 CPU-min a
-converter corner and 60 CPU-min for the block benches, and the converter
-runs are over the 30-minute limit for one run, so a 2-core machine would not
-finish in CI's 120 minutes. Stage one's extraction needs the sparse solver
-in the loop benches, the converter runs without device bypass, which moved
-its residues, and the start-up bench keeps a 3 fC charge tolerance. Where
-the converter's time goes is in `doc/failures.rst`. These are open in
-`signoff/pending`.
+The longest run is within the 75-minute limit for one run and CI within its
+100-minute limit on 8 cores. The goal of 200 CPU-min for a whole run and the
+specification's aim of 30 minutes for CI are not met, and are listed in
+`signoff/pending` with these figures. A 2-core machine cannot land a whole
+run of this content within CI's 120 minutes.
 
-The table above predates the strobe windows. The windows tripled the
-converter's CPU a period (`make cpu-periods`, 10-period runs on one core, the
-clock run's 20 to 45 CPU-s left out):
-
-| Corner | Without windows (CPU-s a period) | With windows (CPU-s a period) |
-| --- | --- | --- |
-| tt | 17.4 | 55.3 |
-| ss_cold | 19.0 | 50.7 |
-
-A whole converter run with the windows therefore takes about two hours on one
-core, over the 75-minute limit for one run (`doc/failures.rst`).
+In this run the converter took about 23 CPU-s a period (112 periods). Before
+the strobe windows and the merged devices, 10-period `make cpu-periods` runs
+took 17.4 CPU-s a period at tt and 19.0 at ss_cold. Merging the parallel
+identical devices of the extraction and the standard cells into `m=`
+instances took 11 to 16% off, and pacing the windows with a sine instead of
+PWL corners about a third (`doc/failures.rst`).
 
 ## Using it
 
@@ -309,10 +308,12 @@ nominal weights, and every decision with more than 50 mV of drive in both
 runs must be the same. Residues move by 0.08 to 0.8 mV between the two
 settings, so decisions with less drive may differ without a fault.
 `REFERENCE_PERIODS` sets the length (52 periods reach the end of
-calibration, which asserts CALDONE on sample 46 at tt). The tight run takes
-about 130 CPU-s a period, so the whole reference takes about two hours on
-one core. A 10-period pair gave the same values for all 4 aligned words and
-the same decision in all 179 with more than 50 mV of drive in both runs.
+calibration, which asserts CALDONE on sample 46 at tt). The whole pair at
+tt gave the same value for all 46 aligned words and the same decision in all
+958 that had more than 50 mV of drive in both runs, with every one of the 988
+decisions of each run checked (the run at its own tolerance from commit 7b3f4d6 and
+the tight run of commit 17a2fdc, which holds the windows' step near 25 ps at
+`reltol` 1e-5 as well). The tight run took 87.0 CPU-min and the other 24.6.
 
 ## Files
 
