@@ -758,3 +758,33 @@ voltages stay on the 50 ohm source. No stage output reaches the 1.05 V of
 overdrive that the device voltages need, a 5 mV step through a stage
 carries the stage's own gain error, and each of the 60 samples would pay
 for the stage's start-up periods as well as the search.
+
+Phase loads of the comparator benches too low on PH1 and PH2
+------------------------------------------------------------
+
+``benches/phase_load.inc`` had been integrated from a converter run by a
+script that was not kept. Taken again by ``make phase-load`` (commit
+3dbb592), with the top-level wire estimates of 170 fF a net, the converter
+less one comparator puts 366 fF on PH1 and 350 fF on PH2, where the old file
+had 124.5 and 110.1 fF, while PH1B and PH2B came out within about 10% of the
+old values once the wire is taken off. The new wire accounts for 170 fF of
+each, so the old file left out about 70 to 85 fF of device charge on the two
+NMOS phases. The cause cannot be traced without the old script. The
+generator is now committed, and it also writes ``clock_phases.inc`` from the
+same run, whose crossings moved by up to 0.2 ns. Every comparator and flash
+row held on the new files (comp and flash runs of commit 3dbb592 at tt,
+ss_cold and ff_hot).
+
+Comparator device voltages at the crossed corners
+-------------------------------------------------
+
+With slow devices at 1.9 V and -40 C the drain of the latch input pair
+(``da``) swings about 70 mV below ground at each reset, as CLK's fall
+reaches it through the tail switch's gate overlap before the 0.5 um reset
+switch pulls it up, so that switch (XM11) sees 1.971 V from drain to source
+(``comp`` at ss_hv, commit 3dbb592). Reset switches of twice the width on
+the drains made ``da`` rise faster, which lifted the high latch node through
+the cross-coupled pair and put 1.998 to 2.010 V on the latch nodes' reset
+switches at the same corners (scratch runs of that commit), so the change
+was not kept. At the locked corners the row holds at -40, 27 and 85 C, and
+the crossed corners stay open as ``comp_device_v_crossed``.

@@ -167,8 +167,11 @@ the PDK set-up that they read. A missing tool stops CI with an error.
 Other targets: `make ripple`, `make rtl`, `make layout`, `make blocks
 CORNER=ss_cold` (every block bench at one corner), `make crossed` (every block
 bench at the crossed corners), `make plots` (the plots below, from typical
-runs, with gnuplot and KLayout) and `make cpu-periods` (CPU time of a
-10-period converter run at each corner).
+runs, with gnuplot and KLayout), `make cpu-periods` (CPU time of a
+10-period converter run at each corner), `make reference` (the converter
+through calibration at its own tolerance and at `reltol` 1e-5, compared),
+`make phase-load` (the comparator and flash benches' phase loads and timing)
+and `make mutants` (the planted measurement bugs, which `make test` runs).
 
 ## Ports
 
@@ -251,14 +254,16 @@ common modes of VCM - 50 mV, VCM and VCM + 50 mV. The flash decides 5 mV
 either side of each threshold in both DITH states, and each bound is read
 from the stage's actual output before the strobe. The comparator's offset
 samples, delay, ready time, power and device voltages stay on a 50 ohm
-source (`comp`). On stage six the flash costs about 50 CPU-min and
-`comp_stage` about 36 CPU-min over tt, ss_cold and ff_hot, which the table
-above predates (`doc/failures.rst`).
+source (`comp`), because no stage output reaches the 1.05 V of overdrive
+that the device-voltage row needs and a 5 mV step through a stage carries
+the stage's gain error.
 Their phases come from sources with the clock generator's timing and 60 ps
 edges at tt through 20 ohm (`benches/clock_phases.inc`), into the loads that
 the converter puts on each phase (`benches/phase_load.inc`), because the
 clock generator's own transistors cost about 5 CPU-s a period at those
-benches' tolerance.
+benches' tolerance. `make phase-load` generates both files from a 4-period
+converter run at tt with a zero-volt probe in each phase, by the charge that
+each edge moves and its 50% crossings.
 `make crossed` runs each block's shortest bench at the crossed corners in
 `benches/crossed.toml`, outside CI, and `doc/crossed.rst` records that run.
 
@@ -323,8 +328,8 @@ the tight run of commit 17a2fdc, which holds the windows' step near 25 ps at
 | `benches/` | testbench decks and Tcl command benches, the co-simulation wrapper |
 | `rtl/` | synthesisable SystemVerilog: `align`, `cal_seq`, `scrim_pipe_logic` |
 | `model/` | real-number SystemVerilog model of the analog core |
-| `scripts/` | Tcl correction, spectrum, waveform and power code |
-| `tests/` | tcltest files, the logic testbench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `scripts/` | Tcl correction, spectrum, waveform, power, strobe window, decision check, reference comparison, netlist merging, flash grid and device-voltage code |
+| `tests/` | tcltest files, the logic testbench, test inputs in `tests/cases/`, planted circuit and layout faults in `tests/faults/` and planted measurement bugs in `tests/mutants/` |
 | `layout/` | Magic Tcl script that draws stage one's MDAC from the PDK's device generators |
 | `signoff/` | sign-off configurations (the converter's and the drawn cell's), the locked limits and the pending list |
 | `doc/` | design review table, design failure notes, the crossed-corner run and the plots, made by `scripts/plots.tcl` and `doc/layout_png.py` |
