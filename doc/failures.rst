@@ -768,7 +768,7 @@ script that was not kept. Taken again by ``make phase-load`` (commit
 less one comparator puts 366 fF on PH1 and 350 fF on PH2, where the old file
 had 124.5 and 110.1 fF, while PH1B and PH2B came out within about 10% of the
 old values once the wire is taken off. The new wire accounts for 170 fF of
-each, so the old file left out about 70 to 85 fF of device charge on the two
+each, so the old file left out about 70 fF of device charge on each of the two
 NMOS phases. The cause cannot be traced without the old script. The
 generator is now committed, and it also writes ``clock_phases.inc`` from the
 same run, whose crossings moved by up to 0.2 ns. Every comparator and flash
