@@ -306,6 +306,11 @@ It writes every decision to `decisions.txt` and prints:
 | `decision_margin_mv` | smallest margin of a decision that follows its drive |
 | `decision_worst_mv` | smallest margin of all, negative for a decision against its drive |
 
+Both margins print as 0 in every whole run, from the first strobes of the
+run, where the comparators start from the operating point with no drive
+(stages two, four and six at about 1.9 ns). `decisions.txt` gives every
+margin.
+
 `make reference` runs the deck through calibration twice at tt, at its own
 tolerance and at `reltol` 1e-5 (`SCRIM_REFERENCE=1`), and compares them with
 `scripts/reference.tcl`. Every aligned word must give the same value with
