@@ -308,8 +308,11 @@ It writes every decision to `decisions.txt` and prints:
 
 Both margins print as 0 in every whole run, from the first strobes of the
 run, where the comparators start from the operating point with no drive
-(stages two, four and six at about 1.9 ns). `decisions.txt` gives every
-margin.
+(stages two, four and six, 1.6 to 2.0 ns into the run). `decisions.txt`
+gives every margin. In the sign-off run of commit 34313e8, read from those
+files, no decision after the first period went against its drive at all:
+the smallest margin was 0.81 mV at ss_cold and 1.91 mV at tt, and 59 to 74
+of the 2,109 decisions of each run had less than 50 mV of drive.
 
 `make reference` runs the deck through calibration twice at tt, at its own
 tolerance and at `reltol` 1e-5 (`SCRIM_REFERENCE=1`), and compares them with
