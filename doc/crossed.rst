@@ -136,9 +136,9 @@ Rerun with the comparator without its reset pump
 The comparator gained neutralisers, bleeders, an equaliser and a larger
 cross-coupled pair, and a row for its device voltages, so its benches were
 run again at the eight points: ``comp`` at commit 3dbb592 (all eight) and
-``comp_stage``, on stage six, at commit bb6e5ca (six points, without
-ff_rc_high, whose runs were stopped to leave the machine to CI). Every row
-was met except ``comp_device_v``:
+``comp_stage``, on stage six, at commit bb6e5ca (six points) and a097a34
+(ff_rc_high). The flash bench on stage six was run at all eight points at
+commit a097a34. Every row was met except ``comp_device_v``:
 
 .. list-table::
    :header-rows: 1
@@ -162,13 +162,16 @@ was met except ``comp_device_v``:
    * - comp_cm_shift (on stage six)
      - <= 5 mV
      - 1.0 mV
-     - ss_rc_low, -40 C
+     - ss_rc_low and ff_rc_high, -40 C
    * - comp_overdrive / comp_preamp_over (on stage six)
      - 0 / <= 20 mV
      - 0 / -92 mV
      - every point / ss_rc_low, -40 C
+   * - flash_thresholds / flash_bubbles (on stage six)
+     - <= 15 mV / 0
+     - 6.59 mV / 0
+     - ss_rc_low, -40 C / every point
 
 The device-voltage misses are listed as ``comp_device_v_crossed`` in
 ``signoff/pending``. At the locked corners the row holds at -40, 27 and
-85 C as well, with 1.948 V at ff_hot and -40 C the closest. The flash bench
-on stage six has not been run at these points.
+85 C as well, with 1.948 V at ff_hot and -40 C the closest.
