@@ -155,7 +155,7 @@ which is what CI runs through `.ci/run`):
 
     make test
 
-`.ci/run` installs Tcl, make and rsync from Debian's packages when they are
+`.ci/run` installs Tcl, make, rsync and patch from Debian's packages when they are
 missing, but it only checks for ngspice, Icarus Verilog, Magic, Netgen,
 KLayout and `signoff`. The
 machine image carries ngspice 45 with its d_cosim glue for Icarus (`ivlng.so`,
