@@ -14,6 +14,19 @@ proc ::scrim::correct::stage_code {high low} {
     return [expr {$high + $low - 1}]
 }
 
+# six stage codes from the high and low comparator words
+# Stage one is the last character of each word.
+proc ::scrim::correct::word_codes {high low} {
+    if {![regexp {^[01]{6}$} $high] || ![regexp {^[01]{6}$} $low]} {
+        error "comparator words '$high' and '$low' are not six bits each"
+    }
+    set codes {}
+    for {set k 5} {$k >= 0} {incr k -1} {
+        lappend codes [stage_code [string index $high $k] [string index $low $k]]
+    }
+    return $codes
+}
+
 # weight of one calibrated stage code
 proc ::scrim::correct::weight {weights stage code} {
     switch -- $code {
@@ -75,13 +88,7 @@ proc ::scrim::correct::read_codes {path} {
         if {![regexp {^[01]{6}$} $high] || ![regexp {^[01]{6}$} $low] || ![string is integer -strict $flash]} {
             error "$path: cannot parse line '$line'"
         }
-
-        # stage one is the last character of each word
-        set codes {}
-        for {set k 5} {$k >= 0} {incr k -1} {
-            lappend codes [stage_code [string index $high $k] [string index $low $k]]
-        }
-        lappend records [list $sample $codes $flash]
+        lappend records [list $sample [word_codes $high $low] $flash]
     }
     if {[llength $records] == 0} {
         error "$path: no codes"

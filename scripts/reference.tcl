@@ -20,10 +20,7 @@ proc ::scrim::reference::read_trace {path} {
         if {![string is integer -strict $sample] || ![regexp {^[01]{6}$} $high] || ![regexp {^[01]{6}$} $low]} {
             error "$path: cannot parse line '$line'"
         }
-        set codes {}
-        for {set k 5} {$k >= 0} {incr k -1} {
-            lappend codes [::scrim::correct::stage_code [string index $high $k] [string index $low $k]]
-        }
+        set codes [::scrim::correct::word_codes $high $low]
         dict set values $sample [::scrim::correct::value $codes $flash $::scrim::correct::nominal]
     }
     if {![dict size $values]} {
