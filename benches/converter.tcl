@@ -5,6 +5,8 @@ source [file join $root scripts correct.tcl]
 source [file join $root scripts spectrum.tcl]
 source [file join $root scripts power.tcl]
 source [file join $root scripts stdcells.tcl]
+source [file join $root scripts deck.tcl]
+source [file join $root scripts netlist.tcl]
 source [file join $root scripts strobes.tcl]
 source [file join $root scripts decisions.tcl]
 
@@ -78,7 +80,6 @@ if {[catch {::scrim::stdcells::write $levels $env(SIGNOFF_NETLIST) \
 # Split fingers of the extraction and the standard cells cost device loading
 # and equations for nothing. No converter run draws mismatch, which copies
 # made with m would share.
-source [file join $root scripts netlist.tcl]
 set merged [file join $work merged.spice]
 set counts [::scrim::netlist::merge_files [list $env(SIGNOFF_NETLIST) [file join $work stdcells.spice]] $merged]
 puts "MOS instances in the cells: [dict get $counts before], [dict get $counts after] after merging"
@@ -218,22 +219,9 @@ foreach path $levels {
     puts $deck ".include $path"
 }
 puts $deck "
-* supplies, references and bias
-VVDDA vdda_src 0 $supply
-RVDDA vdda_src vdda 0.5
-RVSSA vssa 0 0.5
-VREFP refp_src 0 1.2
-RREFP refp_src vrefp 20
-VREFN refn_src 0 0.6
-RREFN refn_src vrefn 20
-VVCM vcm_src 0 0.9
-RVCM vcm_src vcm 20
-IIREF vdda iref 10u
-RIREF vdda iref 1meg
+[::scrim::deck::sources $supply $vdd]
 
-* clock and input
-VCLK clk_src 0 pulse(0 $vdd 0 1n 1n 49n 100n)
-RCLK clk_src clk 50
+* input
 VINP inp_src 0 sin(0.9 $amplitude $frequency)
 RINP inp_src vinp 50
 VINN inn_src 0 sin(0.9 [expr {-$amplitude}] $frequency)

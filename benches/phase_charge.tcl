@@ -3,6 +3,8 @@
 set root [pwd]
 source [file join $root scripts stdcells.tcl]
 source [file join $root scripts waveform.tcl]
+source [file join $root scripts deck.tcl]
+source [file join $root scripts strobes.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
@@ -65,22 +67,9 @@ XF INP INN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VCM qfs qph1 qph1b
 [join [lmap p {FS PH1 PH1B PH2 PH2B PH2E} {format "V%s %s q%s 0" $p $p [string tolower $p]}] \n]
 .ends
 
-* supplies, references and bias
-VVDDA vdda_src 0 $vdd
-RVDDA vdda_src vdda 0.5
-RVSSA vssa 0 0.5
-VREFP refp_src 0 1.2
-RREFP refp_src vrefp 20
-VREFN refn_src 0 0.6
-RREFN refn_src vrefn 20
-VVCM vcm_src 0 0.9
-RVCM vcm_src vcm 20
-IIREF vdda iref 10u
-RIREF vdda iref 1meg
+[::scrim::deck::sources $vdd $vdd]
 
-* clock, a slow input and the normal conversion mode
-VCLK clk_src 0 pulse(0 $vdd 0 1n 1n 49n 100n)
-RCLK clk_src clk 50
+* a slow input and the normal conversion mode
 VINP inp_src 0 sin(0.9 0.25 1.1meg)
 RINP inp_src vinp 50
 VINN inn_src 0 sin(0.9 -0.25 1.1meg)
@@ -134,20 +123,17 @@ set to [expr {$periods * $period}]
 # edges of a phase: 50% crossings in the window, with their direction
 proc edges {times values level from to} {
     set found {}
-    set previous_t [lindex $times 0]
-    set previous_v [lindex $values 0]
-    foreach t $times v $values {
-        if {$t > $from && $t < $to} {
-            if {$previous_v < $level && $v >= $level} {
-                lappend found [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}] rise
-            } elseif {$previous_v > $level && $v <= $level} {
-                lappend found [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}] fall
-            }
-        }
-        set previous_t $t
-        set previous_v $v
+    foreach t [::scrim::strobes::crossings $times $values $level] {
+        lappend found [list $t rise]
     }
-    return $found
+    set inverted [lmap v $values {expr {-$v}}]
+    foreach t [::scrim::strobes::crossings $times $inverted [expr {-$level}]] {
+        lappend found [list $t fall]
+    }
+    set inside [lmap crossing [lsort -real -index 0 $found] {
+        expr {[lindex $crossing 0] > $from && [lindex $crossing 0] < $to ? $crossing : [continue]}
+    }]
+    return [concat {*}$inside]
 }
 
 # mean charge of one edge over the rising and falling edges of a phase

@@ -336,7 +336,7 @@ the tight run of commit 17a2fdc, which holds the windows' step near 25 ps at
 | `benches/` | testbench decks and Tcl command benches, the co-simulation wrapper |
 | `rtl/` | synthesisable SystemVerilog: `align`, `cal_seq`, `scrim_pipe_logic` |
 | `model/` | real-number SystemVerilog model of the analog core |
-| `scripts/` | Tcl correction, spectrum, waveform, power, strobe window, decision check, reference comparison, netlist merging, flash grid and device-voltage code |
+| `scripts/` | Tcl correction, spectrum, waveform, power, strobe window, decision check, reference comparison, netlist merging, deck sources, flash grid and device-voltage code |
 | `tests/` | tcltest files, the logic testbench, test inputs in `tests/cases/`, planted circuit and layout faults in `tests/faults/` and planted measurement bugs in `tests/mutants/` |
 | `layout/` | Magic Tcl script that draws stage one's MDAC from the PDK's device generators |
 | `signoff/` | sign-off configurations (the converter's and the drawn cell's), the locked limits and the pending list |
